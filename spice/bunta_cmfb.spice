@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------
+* bunta_cmfb.spice  output common-mode feedback for the second stage
+* ----------------------------------------------------------------------
+
+.subckt bunta_cmfb outp outn ptail nbias vdd vss
+
+* ----------------------------------------------------------------------
+* Sense and reference
+* ----------------------------------------------------------------------
+
+* output sense, large against RL
+XRSa outp cm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 47 kohm, 7 % load on RL
+XRSb outn cm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ matched to RSa
+
+* VOCM = vdd/4 from four equal units
+XRV1 vdd vr1 vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit, 9 uA string at 1.8 V
+XRV2 vr1 vr2 vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit
+XRV3 vr2 vocm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit
+XRV4 vocm vss vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit
+
+* ----------------------------------------------------------------------
+* Error amplifier
+* ----------------------------------------------------------------------
+
+* tail bias from nbias
+XMB1 pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ 20 uA, nbias unit
+XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ diode
+XMB3 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 10 uA tail, low gm sets a small Cc
+
+* pMOS pair, inputs near 0.45 V
+* The sensed level goes to the output side, so a high output lowers vctl.
+XMA ota vocm ts ts sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ standard Vt lifts ts, room for vctl
+XMB vctl cm ts ts sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ matched to MA
+
+* mirror load
+XMLa ota ota vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 5 uA diode
+XMLb vctl ota vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ matched to MLa
+
+* dominant pole
+XCC vctl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, loop crossover near 30 MHz
+
+* ----------------------------------------------------------------------
+* Drive of the stage-2 tail
+* ----------------------------------------------------------------------
+
+* vctl sets the current of a pMOS diode that the tail M7 mirrors 5:1
+XMC ptail vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ 52 uA well inside the amplifier swing
+XMD ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.4 as=2.4 pd=20 ps=20 $ 1/5 of M7
+
+.ends bunta_cmfb
