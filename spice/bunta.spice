@@ -4,7 +4,7 @@
 
 .subckt bunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd vss
 
-xcore     inp inn d1p d1n tail1 g2p g2n ptail outp outn vdd vss bunta_core
+xcore     inp inn inp inn d1p d1n tail1 g2p g2n ptail outp outn vdd vss bunta_core
 xfollower d1p d1n g2p g2n nbias vdd vss                         bunta_follower
 xcmfb     outp outn ptail nbias vdd vss                         bunta_cmfb
 xbias     slope0 slope1 slope2 nsum nbias vdd vss               bunta_bias

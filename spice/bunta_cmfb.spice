@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------
 
 * output sense, large against RL
-XRSa outp cm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 47 kohm, 7 % load on RL
+XRSa outp cm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 47 kohm, 2.5 % load on RL
 XRSb outn cm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ matched to RSa
 
 * VOCM = vdd/4 from four equal units
@@ -43,8 +43,8 @@ XCC vctl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, loop crossover near 
 * Drive of the stage-2 tail
 * ----------------------------------------------------------------------
 
-* vctl sets the current of a pMOS diode that the tail M7 mirrors 5:1
-XMC ptail vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ 52 uA well inside the amplifier swing
-XMD ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.4 as=2.4 pd=20 ps=20 $ 1/5 of M7
+* vctl sets the current of a pMOS diode that the tail M7 mirrors 10:1
+XMC ptail vctl vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.5 as=3.5 pd=30 ps=30 $ 78 uA well inside the amplifier swing
+XMD ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.5 as=3.5 pd=30 ps=30 $ 1/10 of M7
 
 .ends bunta_cmfb

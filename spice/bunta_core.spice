@@ -2,7 +2,7 @@
 * bunta_core.spice  input pair, feedback resistors and second stage
 * ----------------------------------------------------------------------
 
-.subckt bunta_core inp inn d1p d1n tail1 g2p g2n ptail outp outn vdd vss
+.subckt bunta_core inp inn fbp fbn d1p d1n tail1 g2p g2n ptail outp outn vdd vss
 
 * ----------------------------------------------------------------------
 * Stage 1, shunt-feedback pair
@@ -17,26 +17,28 @@ XRDa vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ 250 ohm, gm1*RD about 
 XRDb vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ matched to RDa
 
 * feedback resistors, two equal segments each
+* The gate ends come out as fbp and fbn, joined to inp and inn one level
+* up, so that the loop bench can break both loops at matched points.
 * Drawn 2.85 um wide because head mismatch sets CMRR in narrow poly.
 XRFa1 d1p rfa vss sky130_fd_pr__res_high_po w=2.85 l=11.9 $ 1.5 kohm segment
-XRFa2 rfa inp vss sky130_fd_pr__res_high_po w=2.85 l=11.9 $ 1.5 kohm segment
+XRFa2 rfa fbp vss sky130_fd_pr__res_high_po w=2.85 l=11.9 $ 1.5 kohm segment
 XRFb1 d1n rfb vss sky130_fd_pr__res_high_po w=2.85 l=11.9 $ 1.5 kohm segment
-XRFb2 rfb inn vss sky130_fd_pr__res_high_po w=2.85 l=11.9 $ 1.5 kohm segment
+XRFb2 rfb fbn vss sky130_fd_pr__res_high_po w=2.85 l=11.9 $ 1.5 kohm segment
 
 * ----------------------------------------------------------------------
 * Stage 2, pMOS pair with resistor loads
 * ----------------------------------------------------------------------
 
 * tail, gate from the CMFB amplifier
-XM7 s2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=12.0 as=12.0 pd=96 ps=96 $ 0.26 mA at VSD 0.2 V, ff_cold
+XM7 s2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=34.8 pd=288 ps=288 $ 0.78 mA at VSD 0.2 V, ff_cold
 
 * pair, in its own well on s2
 * M2a takes the follower of d1p and drives outn, so light on inp raises outp.
-XM2a outn g2p s2 s2 sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=12 ad=10.8 as=10.8 pd=84 ps=84 $ near weak inversion for gain, A2 = (gm/ID)*VOCM
-XM2b outp g2n s2 s2 sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=12 ad=10.8 as=10.8 pd=84 ps=84 $ matched to M2a
+XM2a outn g2p s2 s2 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=24 ad=31.3 as=31.3 pd=260 ps=260 $ gm/ID near 14 at 0.39 mA, A2 = (gm/ID)*VOCM
+XM2b outp g2n s2 s2 sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=24 ad=31.3 as=31.3 pd=260 ps=260 $ matched to M2a
 
 * output loads
-XRLa outn vss vss sky130_fd_pr__res_high_po w=1.41 l=14.0 $ 3.5 kohm, I2*RL = VOCM
-XRLb outp vss vss sky130_fd_pr__res_high_po w=1.41 l=14.0 $ matched to RLa
+XRLa outn vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8 $ 1.15 kohm, I2*RL = VOCM, current sized for M2 noise
+XRLb outp vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8 $ matched to RLa
 
 .ends bunta_core

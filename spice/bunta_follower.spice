@@ -5,11 +5,11 @@
 .subckt bunta_follower d1p d1n g2p g2n nbias vdd vss
 
 * followers
-XMFa vdd d1p g2p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.0 as=3.0 pd=24 ps=24 $ gm about 4 mS, small load on d1p
-XMFb vdd d1n g2n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.0 as=3.0 pd=24 ps=24 $ matched to MFa
+XMFa vdd d1p g2p vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=96 ps=96 $ gate area for low 1/f noise
+XMFb vdd d1n g2n vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=96 ps=96 $ matched to MFa
 
 * sinks, 18 units of the 20 uA nbias diode each
-XMSa g2p nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 mult=18 ad=1.2 as=1.2 pd=10 ps=10 $ 360 uA, Vov 0.14 V
-XMSb g2n nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 mult=18 ad=1.2 as=1.2 pd=10 ps=10 $ 360 uA, Vov 0.14 V
+XMSa g2p nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=18 mult=18 ad=1.2 as=1.2 pd=10 ps=10 $ 360 uA, Vov 0.14 V
+XMSb g2n nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=18 mult=18 ad=1.2 as=1.2 pd=10 ps=10 $ 360 uA, Vov 0.14 V
 
 .ends bunta_follower

@@ -13,7 +13,7 @@ cpd_n inn sub 1p
 iph   inp sub dc 0 ac 1
 
 * blocks under test
-xcore     inp inn d1p d1n tail1 g2p g2n ptail outp outn vdd 0 bunta_core
+xcore     inp inn inp inn d1p d1n tail1 g2p g2n ptail outp outn vdd 0 bunta_core
 xfollower d1p d1n g2p g2n nbias vdd 0 bunta_follower
 xcmfb     outp outn ptail nbias vdd 0 bunta_cmfb
 

@@ -1,0 +1,26 @@
+* BUNTA input-referred noise current after trim
+* ----------------------------------------------------------------------
+* noise.sp  output noise referred to the input by Zt(f)
+* ----------------------------------------------------------------------
+
+.include spice/bunta.spice
+.include benches/fixture.inc
+xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
+
+* photocurrent out of the signal input
+iph inp sub dc 0 ac 1
+
+.include benches/slope_table.inc
+.include benches/trim.inc
+
+.control
+
+* ngspice refers the output noise by |Zt(f)| at every point. The band
+* starts at 10 kHz, below which the limiting amplifier's offset loop cuts.
+noise v(outp,outn) iph dec 20 10k 100meg
+let in_rms = inoise_total*1e9
+let out_rms = onoise_total*1e3
+echo "in_rms_na = $&in_rms"
+echo "out_rms_mv = $&out_rms"
+.endc
+.end

@@ -1,0 +1,83 @@
+* BUNTA bandwidth against temperature after trim
+* ----------------------------------------------------------------------
+* tempco.sp  bandwidth from -40 to 125 C and its slope at 50 C
+* ----------------------------------------------------------------------
+
+.include spice/bunta.spice
+.include benches/fixture.inc
+xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
+
+* photocurrent out of the signal input
+iph inp sub dc 0 ac 1
+
+.include benches/slope_table.inc
+.include benches/trim.inc
+
+.control
+
+* ----------------------------------------------------------------------
+* Bandwidth at eight temperatures, trimmed codes
+* ----------------------------------------------------------------------
+
+set temps = ( -40 -15 10 27 50 75 100 125 )
+set labels = ( m40 m15 p10 p27 p50 p75 p100 p125 )
+set index = 1
+set bw_low = 1e12
+set bw_high = 0
+while $index <= 8
+  set t = $temps[$index]
+  set label = $labels[$index]
+  option temp = $t
+  ac dec 40 1meg 3g
+  let zt = db(v(outp) - v(outn))
+  meas ac zt_mid find zt at=1meg
+  let zt_edge = zt_mid - 3
+  meas ac f3db when zt=zt_edge fall=1
+  let bw = f3db/1e6
+  echo "bw_mhz_$label = $&bw"
+  if bw < $bw_low
+    set bw_low = "$&bw"
+  end
+  if bw > $bw_high
+    set bw_high = "$&bw"
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
+let bw_ratio = $bw_high/$bw_low
+echo "bw_ratio = $&bw_ratio"
+echo "bw_min_mhz = $bw_low"
+echo "bw_max_mhz = $bw_high"
+
+* ----------------------------------------------------------------------
+* Bandwidth slope at 50 C for every slope code
+* ----------------------------------------------------------------------
+* Central difference over 40 to 60 C, in %/K of the 50 C bandwidth, with
+* the magnitude code held at its trimmed value.
+
+set code = 0
+while $code < 8
+  alterparam slope = $code
+  reset
+  alter vsupply dc = $vcorner
+  foreach t 40 50 60
+    option temp = $t
+    ac dec 40 1meg 3g
+    let zt = db(v(outp) - v(outn))
+    meas ac zt_mid find zt at=1meg
+    let zt_edge = zt_mid - 3
+    meas ac f3db when zt=zt_edge fall=1
+    set bw_$t = "$&f3db"
+  end
+  let slope_pct = 100*($bw_60 - $bw_40)/20/$bw_50
+  echo "slope50_code$code = $&slope_pct"
+  let next = $code + 1
+  set code = "$&next"
+end
+
+alterparam slope = $trim_slope
+reset
+let current_error = 100*($trim_reading/78.125 - 1)
+echo "current_error_pct = $&current_error"
+.endc
+.end

@@ -1,0 +1,81 @@
+* ----------------------------------------------------------------------
+* trim.inc  production trim at 27 C and 1.80 V inside a bench
+* ----------------------------------------------------------------------
+* Needs fixture.inc and slope_table.inc ahead of it. Leaves the circuit at
+* the corner's own temperature and supply with the trimmed codes applied.
+
+.control
+
+* corner as given
+op
+let trim_t = v(tprobe)
+let trim_v = v(vdd)
+set tcorner = "$&trim_t"
+set vcorner = "$&trim_v"
+
+* reading at the reset codes
+alterparam mag = 3
+alterparam slope = 4
+reset
+option temp = 27
+alter vsupply dc = 1.8
+op
+let trim_r = -i(vibtest)*1e6
+set r0 = "$&trim_r"
+
+* magnitude code, nearest to 2.5 mA/32, at slope code 4
+set trim_mag = 0
+set trim_err = 1e9
+set code = 0
+while $code < 8
+  alterparam mag = $code
+  reset
+  option temp = 27
+  alter vsupply dc = 1.8
+  op
+  let trim_r = -i(vibtest)*1e6
+  let trim_e = abs(trim_r - 78.125)
+  if trim_e < $trim_err
+    set trim_mag = $code
+    set trim_err = "$&trim_e"
+  end
+  let trim_n = $code + 1
+  set code = "$&trim_n"
+end
+
+* slope code, table row nearest R0
+let trim_d = abs(slope_table_r0_ua - $r0)
+let trim_best = 0
+let trim_i = 0
+while trim_i < length(trim_d)
+  if trim_d[trim_i] < trim_d[trim_best]
+    let trim_best = trim_i
+  end
+  let trim_i = trim_i + 1
+end
+let trim_s = slope_table_code[trim_best]
+set trim_slope = "$&trim_s"
+
+* reading after the whole trim
+alterparam mag = $trim_mag
+alterparam slope = $trim_slope
+reset
+option temp = 27
+alter vsupply dc = 1.8
+op
+let trim_r = -i(vibtest)*1e6
+set trim_reading = "$&trim_r"
+
+* back to the corner
+reset
+option temp = $tcorner
+alter vsupply dc = $vcorner
+
+echo "mag_code = $trim_mag"
+echo "slope_code = $trim_slope"
+echo "trim_temp_c = 27"
+echo "run_vdd = $vcorner"
+echo "run_temp_c = $tcorner"
+echo "r0_ua = $r0"
+echo "trim_reading_ua = $trim_reading"
+.endc
