@@ -20,7 +20,7 @@ iph inp sub dc 0 ac 1
 * ----------------------------------------------------------------------
 
 op
-let sat_tail1 = @m.xbunta.xtail.xmunit1.msky130_fd_pr__nfet_01v8[vds] - @m.xbunta.xtail.xmunit1.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_tail1 = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[vds] - @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_sink = @m.xbunta.xfollower.xmsa.msky130_fd_pr__nfet_01v8[vds] - @m.xbunta.xfollower.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_m2 = @m.xbunta.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbunta.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let sat_m7 = @m.xbunta.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbunta.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]

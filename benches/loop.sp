@@ -89,8 +89,19 @@ alter @iprobe_b[acphase] = 0
 ac dec 40 1meg 10g
 let t = tian({$cm_plot_v}.cm_vx_v, {$cm_plot_v}.cm_ip_v, v(inp), i(vprobe_a))
 let t_db = db(t)
+let t_ph = 180/pi*cph(t)
+meas ac cm_t0 find t_db at=1meg
 meas ac cm_tmax max t_db
+echo "t0_stage1_cm_db = $&cm_t0"
 echo "t_max_stage1_cm_db = $&cm_tmax"
+
+* The tail capacitance lets the common-mode loop gain rise above one at
+* high frequency, so its margin is shown where it crosses.
+if cm_tmax > 0
+  meas ac cm_ph find t_ph when t_db=0 fall=1
+  let pm_stage1_cm = 180 + cm_ph
+  echo "pm_stage1_cm_deg = $&pm_stage1_cm"
+end
 
 * ----------------------------------------------------------------------
 * CMFB loop, probe at the amplifier output

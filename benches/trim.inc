@@ -44,16 +44,22 @@ while $code < 8
 end
 
 * slope code, table row nearest R0
+* ngspice refuses to index a vector of length one, so a one-row table is
+* read whole.
 let trim_d = abs(slope_table_r0_ua - $r0)
-let trim_best = 0
-let trim_i = 0
-while trim_i < length(trim_d)
-  if trim_d[trim_i] < trim_d[trim_best]
-    let trim_best = trim_i
+if length(trim_d) > 1
+  let trim_best = 0
+  let trim_i = 0
+  while trim_i < length(trim_d)
+    if trim_d[trim_i] < trim_d[trim_best]
+      let trim_best = trim_i
+    end
+    let trim_i = trim_i + 1
   end
-  let trim_i = trim_i + 1
+  let trim_s = slope_table_code[trim_best]
+else
+  let trim_s = slope_table_code
 end
-let trim_s = slope_table_code[trim_best]
 set trim_slope = "$&trim_s"
 
 * reading after the whole trim

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------
+# Makefile  simulation, trim and test targets of BUNTA
+# ----------------------------------------------------------------------
+
+CONFIG  := signoff/bunta.toml
+KIT     ?= sky130
+CORNER  ?= tt
+DIE     ?= tt
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
+
+# corner defaults: the named corner whose process it is, at its own edge
+ifeq ($(CORNER),tt)
+  BASE := tt
+  VDD  ?= 1.80
+  TEMP ?= 27
+else ifeq ($(CORNER),ss)
+  BASE := ss_hot
+  VDD  ?= 1.62
+  TEMP ?= 125
+else ifeq ($(CORNER),ff)
+  BASE := ff_cold
+  VDD  ?= 1.98
+  TEMP ?= -40
+endif
+
+SIM_BENCHES   := ac noise loop step
+BLOCK_BENCHES := block_bias block_tail block_core
+
+.PHONY: help sim blocks trim slope-table test tcltest signoff check-kit check-corner
+
+help:
+	@echo "make sim CORNER=tt|ss|ff [VDD=volts] [TEMP=celsius]   ac, noise, loop and step benches"
+	@echo "make blocks CORNER=tt|ss|ff                          block benches alone"
+	@echo "make trim DIE=tt|ss|ff                               production trim on a simulated die"
+	@echo "make slope-table                                     slope table from the tempco bench"
+	@echo "make test                                            tcltest, then signoff run on every configuration"
+
+# ----------------------------------------------------------------------
+# Argument checks
+# ----------------------------------------------------------------------
+
+check-kit:
+	@if [ "$(KIT)" != "sky130" ]; then \
+	  echo "error: unknown kit '$(KIT)'; BUNTA is designed on sky130 only" >&2; exit 2; fi
+
+check-corner: check-kit
+	@case "$(CORNER)" in tt|ss|ff) ;; \
+	  *) echo "error: unknown corner '$(CORNER)'; use CORNER=tt, ss or ff" >&2; exit 2;; esac
+	@case "$(VDD)" in ''|*[!0-9.]*) echo "error: VDD must be a number of volts, not '$(VDD)'" >&2; exit 2;; esac
+	@case "$(TEMP)" in ''|-|*[!0-9.-]*) echo "error: TEMP must be a number of degrees C, not '$(TEMP)'" >&2; exit 2;; esac
+
+# ----------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------
+
+sim: check-corner
+	@set -e; for bench in $(SIM_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(BASE) --at vdd=$(VDD) --at temp=$(TEMP); \
+	done
+
+blocks: check-corner
+	@set -e; for bench in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(BASE) --at vdd=$(VDD) --at temp=$(TEMP); \
+	done
+
+# ----------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------
+
+trim: check-kit
+	$(TCLSH) tcl/trim.tcl $(DIE)
+
+slope-table: check-kit
+	$(TCLSH) tcl/slope_table.tcl
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+
+test: tcltest signoff
+
+tcltest:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  $(SIGNOFF) run $$config; \
+	done
