@@ -13,8 +13,8 @@
 
 xcore     inp inn fbp fbn d1p d1n tail1 g2p g2n ptail_m7 outp outn vdd 0 bunta_core
 xfollower d1p d1n g2p g2n nbias vdd 0                                 bunta_follower
-xcmfb     outp outn ptail nbias vdd 0                                 bunta_cmfb
-xbias     slope0 slope1 slope2 nsum nbias vdd 0                       bunta_bias
+xcmfb     outp outn vocm ptail nbias vdd 0                            bunta_cmfb
+xbias     slope0 slope1 slope2 nsum nbias vocm vdd 0                  bunta_bias
 xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd 0                      bunta_tail
 cwire_inp  inp  0 50f
 cwire_inn  inn  0 50f

@@ -2,21 +2,14 @@
 * bunta_cmfb.spice  output common-mode feedback for the second stage
 * ----------------------------------------------------------------------
 
-.subckt bunta_cmfb outp outn ptail nbias vdd vss
+.subckt bunta_cmfb outp outn vocm ptail nbias vdd vss
 
 * ----------------------------------------------------------------------
-* Sense and reference
+* Output sense
 * ----------------------------------------------------------------------
 
-* output sense, large against RL
 XRSa outp cm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 47 kohm, 2.5 % load on RL
 XRSb outn cm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ matched to RSa
-
-* VOCM = vdd/4 from four equal units
-XRV1 vdd vr1 vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit, 9 uA string at 1.8 V
-XRV2 vr1 vr2 vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit
-XRV3 vr2 vocm vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit
-XRV4 vocm vss vss sky130_fd_pr__res_high_po w=0.69 l=100 $ unit
 
 * ----------------------------------------------------------------------
 * Error amplifier

@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------
 
 * input pair
-XM1a d1p inp tail1 vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=36 ad=27.0 as=27.0 pd=216 ps=216 $ gm/ID 14 at 1.25 mA, VGS low enough for ss_hot
-XM1b d1n inn tail1 vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=36 ad=27.0 as=27.0 pd=216 ps=216 $ matched to M1a
+XM1a d1p inp tail1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=60 ad=45.0 as=45.0 pd=360 ps=360 $ gm/ID 14 at 1.25 mA, VGS low enough for ss_hot
+XM1b d1n inn tail1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=60 ad=45.0 as=45.0 pd=360 ps=360 $ matched to M1a
 
 * drain loads
 XRDa vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ 250 ohm, gm1*RD about 4.5

@@ -16,7 +16,7 @@ vs1 s1 0 {vdd*slope1}
 vs2 s2 0 {vdd*slope2}
 
 * block under test
-xbias s0 s1 s2 nsum nbias vdd 0 bunta_bias
+xbias s0 s1 s2 nsum nbias vocm vdd 0 bunta_bias
 
 * tail diode of bunta_tail as load
 xdiode nsum nsum 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.6 ps=5.6
@@ -32,14 +32,14 @@ foreach code 0 4 7
   foreach t -40 27 125
     option temp = $t
     op
-    save all @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
+    save all @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
     let icgm = @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]*-1e6
-    let ivgs = @m.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]*-1e6
+    let ivgs = @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]*-1e6
     let iref = @m.xdiode.msky130_fd_pr__nfet_01v8[id]*1e6
     let istc = @m.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id]*1e6
     let istv = @m.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id]*1e6
-    echo "nodes pv $&v(xbias.pv) nd $&v(xbias.nd) ngv $&v(xbias.ngv) sx $&v(xbias.sx_vgs) mn4 $&@m.xbias.xmn4.msky130_fd_pr__nfet_01v8_lvt[id] mn3 $&@m.xbias.xmn3.msky130_fd_pr__nfet_01v8_lvt[id]"
-    echo "code $code temp $t icgm_ua = $&icgm ivgs_ua = $&ivgs iref_ua = $&iref start_cgm_ua = $&istc start_vgs_ua = $&istv nsum = $&v(nsum) nbias = $&v(nbias)"
+    echo "nodes gv $&v(xbias.gv) nd $&v(xbias.nd) nv $&v(xbias.nv) sx $&v(xbias.sx_vgs)"
+    echo "code $code temp $t icgm_ua = $&icgm ivgs_ua = $&ivgs iref_ua = $&iref start_cgm_ua = $&istc start_vgs_ua = $&istv nsum = $&v(nsum) nbias = $&v(nbias) vocm = $&v(vocm)"
   end
 end
  
@@ -49,8 +49,8 @@ reset
 option temp = 27
 tran 2n 6u
 meas tran icgm_end avg @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] from=5u to=6u
-meas tran ivgs_end avg @m.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id] from=5u to=6u
-meas tran ngv_low min v(xbias.ngv) from=5u to=6u
-meas tran ngv_high max v(xbias.ngv) from=5u to=6u
+meas tran ivgs_end avg @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] from=5u to=6u
+meas tran ngv_low min v(xbias.nd) from=5u to=6u
+meas tran ngv_high max v(xbias.nd) from=5u to=6u
 .endc
 .end

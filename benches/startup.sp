@@ -1,0 +1,177 @@
+* BUNTA start-up from supply ramps after trim
+* ----------------------------------------------------------------------
+* startup.sp  bias, tail and output settling from 0 V
+* ----------------------------------------------------------------------
+
+.include spice/bunta.spice
+.include benches/fixture.inc
+xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
+
+* no light
+iph inp sub dc 0
+
+* running state of both bias cells, from an op at tt
+.nodeset v(xbunta.xbias.ng) = 0.98
+.nodeset v(xbunta.xbias.pg) = {vdd - 0.79}
+.nodeset v(xbunta.xbias.gv) = {vdd - 0.54}
+.nodeset v(xbunta.xbias.nd) = 0.73
+.nodeset v(xbunta.xbias.nv) = 0.53
+
+.include benches/slope_table.inc
+.include benches/trim.inc
+
+.control
+
+* ----------------------------------------------------------------------
+* Settled values
+* ----------------------------------------------------------------------
+* The reference is the running state held by the nodesets, never the
+* final value of a ramp, so a cell that stays off cannot pass.
+
+* tail current as the sum of the four tail devices
+op
+let reference_tail = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
+let reference_cgm  = abs(@m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+let reference_vgs  = abs(@m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
+let reference_ocm  = (v(outp) + v(outn))/2
+let start_cgm_op   = abs(@m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id])
+let start_vgs_op   = abs(@m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id])
+
+if reference_tail < 1m or reference_cgm < 5u or reference_vgs < 5u
+  echo "Error: the operating point did not find both bias cells running"
+  quit 1
+end
+
+set reference_tail = "$&reference_tail"
+set reference_cgm  = "$&reference_cgm"
+set reference_vgs  = "$&reference_vgs"
+set reference_ocm  = "$&reference_ocm"
+
+let tail_ma       = reference_tail*1e3
+let cgm_ua        = reference_cgm*1e6
+let vgs_ua        = reference_vgs*1e6
+let ocm_error_pct = 100*(reference_ocm/0.45 - 1)
+let start_op_pct  = 100*max(start_cgm_op/reference_cgm, start_vgs_op/reference_vgs)
+echo "reference_tail_ma = $&tail_ma"
+echo "reference_cgm_ua = $&cgm_ua"
+echo "reference_vgs_ua = $&vgs_ua"
+echo "ocm_v = $&reference_ocm"
+echo "ocm_error_pct = $&ocm_error_pct"
+echo "start_op_pct = $&start_op_pct"
+
+* ----------------------------------------------------------------------
+* Supply ramps from 0 V
+* ----------------------------------------------------------------------
+* The code pins follow v(vdd), so they ramp with the supply. The runs
+* start from an op at 0 V and never use uic, because uic would take the
+* nodesets as initial conditions and start the cells in their running
+* state.
+
+save v(outp) v(outn)
+save @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id]
+save @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
+save @m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id]
+
+alter vsupply dc = 0
+set settle_worst    = 0
+set start_cgm_worst = 0
+set start_vgs_worst = 0
+
+foreach run 1 2
+  if $run = 1
+    set ramp      = "1us"
+    set ramp_time = 1e-6
+    set stop_time = 21e-6
+    set max_step  = 20e-9
+  else
+    set ramp      = "1ms"
+    set ramp_time = 1e-3
+    set stop_time = 1.02e-3
+    set max_step  = 100e-9
+  end
+  alter @vsupply[pwl] = [ 0 0 $ramp_time $vcorner ]
+  tran 10n $stop_time 0 $max_step
+
+  * run complete
+  let points = length(time)
+  if time[points - 1] < 0.999*$stop_time
+    echo "Error: the $ramp ramp stopped early"
+    quit 1
+  end
+
+  * the four quantities
+  let trace_tail = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
+  let trace_cgm  = abs(@m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+  let trace_vgs  = abs(@m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
+  let trace_ocm  = (v(outp) + v(outn))/2
+
+  * settled values
+  let target_tail = $reference_tail
+  let target_cgm  = $reference_cgm
+  let target_vgs  = $reference_vgs
+  let target_ocm  = $reference_ocm
+
+  * Settling counts from the end of the ramp, and a quantity still
+  * outside its band at the last point is given the whole run length.
+  let index = vector(points)
+  let settle_run = 0
+  foreach quantity tail cgm vgs ocm
+    let trace    = trace_$quantity
+    let target   = target_$quantity
+    let outside  = abs(trace - target) gt 0.02*abs(target)
+    let last_out = vecmax(index*outside)
+    if last_out ge points - 1
+      let settle = $stop_time*1e6
+    else
+      let settle = max(0, (time[last_out + 1] - $ramp_time)*1e6)
+    end
+    echo "settle_{$ramp}_{$quantity}_us = $&settle"
+    if settle > settle_run
+      let settle_run = settle
+    end
+  end
+  echo "settle_{$ramp}_us = $&settle_run"
+  if settle_run > $settle_worst
+    set settle_worst = "$&settle_run"
+  end
+
+  * start-up devices after settling
+  let cgm_final     = trace_cgm[points - 1]
+  let vgs_final     = trace_vgs[points - 1]
+  let start_cgm_end = abs(@m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id][points - 1])
+  let start_vgs_end = abs(@m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id][points - 1])
+  let cgm_final_ua  = cgm_final*1e6
+  let vgs_final_ua  = vgs_final*1e6
+  let start_cgm_pct = 100*start_cgm_end/max(cgm_final, 1e-12)
+  let start_vgs_pct = 100*start_vgs_end/max(vgs_final, 1e-12)
+
+  * A cell left below half its current is off, and its start-up share
+  * is then given as 100 %, since the ratio of two leakages means nothing.
+  if cgm_final < 0.5*target_cgm
+    let start_cgm_pct = 100
+  end
+  if vgs_final < 0.5*target_vgs
+    let start_vgs_pct = 100
+  end
+  echo "cgm_final_{$ramp}_ua = $&cgm_final_ua"
+  echo "vgs_final_{$ramp}_ua = $&vgs_final_ua"
+  echo "start_cgm_{$ramp}_pct = $&start_cgm_pct"
+  echo "start_vgs_{$ramp}_pct = $&start_vgs_pct"
+  if start_cgm_pct > $start_cgm_worst
+    set start_cgm_worst = "$&start_cgm_pct"
+  end
+  if start_vgs_pct > $start_vgs_worst
+    set start_vgs_worst = "$&start_vgs_pct"
+  end
+end
+
+* ----------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------
+
+echo "settle_us = $settle_worst"
+echo "start_cgm_pct = $start_cgm_worst"
+echo "start_vgs_pct = $start_vgs_worst"
+.endc
+.end

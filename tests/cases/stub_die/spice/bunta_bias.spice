@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------
+* bunta_bias.spice  empty leaf for the stand-in die
+* ----------------------------------------------------------------------
+* The stand-in bunta instantiates no leaf cell.

@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------
+* bunta_follower.spice  empty leaf for the stand-in die
+* ----------------------------------------------------------------------
+* The stand-in bunta instantiates no leaf cell.

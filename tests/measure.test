@@ -1,0 +1,422 @@
+# ----------------------------------------------------------------------
+# measure.test  figures, bandwidth, code picks and slope table
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   [file join $root tests cases]
+set scratch [file join $cases tmp measure_[pid]]
+source [file join $root tcl measure.tcl]
+file mkdir $scratch
+
+# ----------------------------------------------------------------------
+# Synthetic responses
+# ----------------------------------------------------------------------
+
+proc log_grid {start stop per_decade} {
+    set decades [expr {log10($stop / double($start))}]
+    set count [expr {int(round($decades * $per_decade))}]
+    set frequencies {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend frequencies [expr {$start * 10.0 ** ($i / double($per_decade))}]
+    }
+    return $frequencies
+}
+
+proc single_pole {frequencies corner} {
+    set magnitudes {}
+    foreach f $frequencies {
+        lappend magnitudes [expr {1.0 / sqrt(1.0 + ($f / $corner) ** 2)}]
+    }
+    return $magnitudes
+}
+
+proc two_pole {frequencies first second} {
+    set magnitudes {}
+    foreach f $frequencies {
+        lappend magnitudes [expr {1.0 / sqrt((1.0 + ($f / $first) ** 2) * (1.0 + ($f / $second) ** 2))}]
+    }
+    return $magnitudes
+}
+
+# Second order at Q = 1/sqrt(2) (Butterworth), whose -3 dB point is f0.
+proc butterworth {frequencies natural} {
+    set magnitudes {}
+    foreach f $frequencies {
+        set x [expr {$f / $natural}]
+        lappend magnitudes [expr {1.0 / sqrt((1.0 - $x * $x) ** 2 + 2.0 * $x * $x)}]
+    }
+    return $magnitudes
+}
+
+proc to_db {magnitudes} {
+    set levels {}
+    foreach magnitude $magnitudes {
+        lappend levels [expr {20.0 * log10($magnitude)}]
+    }
+    return $levels
+}
+
+proc relative_error {value expected} {
+    return [expr {abs($value / $expected - 1.0)}]
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set grid [log_grid 1e6 10e9 20]
+
+# ----------------------------------------------------------------------
+# ngspice figures
+# ----------------------------------------------------------------------
+
+test measure-1.1 {meas, echo and print lines read from a log} -body {
+    set figures [measure::log_figures [file join $cases ngspice_ac.log] {bw_mhz f3db zt_dbohm mid}]
+    list [dict get $figures bw_mhz] [dict get $figures f3db] \
+        [format %.6f [dict get $figures zt_dbohm]] [dict get $figures mid]
+} -result {136.681 136680700.0 59.999769 -0.0002313771}
+
+test measure-1.2 {a missing log fails} -body {
+    measure::log_figures [file join $cases no_such_run.log] bw_mhz
+} -returnCodes error -match glob -result {ngspice log * is missing}
+
+test measure-1.3 {an empty log fails} -body {
+    write_text [file join $scratch empty.log] ""
+    measure::log_figures [file join $scratch empty.log] bw_mhz
+} -returnCodes error -match glob -result {ngspice log * is empty}
+
+test measure-1.4 {a log missing a figure fails} -body {
+    measure::log_figures [file join $cases ngspice_ac_missing.log] {f3db bw_mhz}
+} -returnCodes error -match glob -result {figure 'bw_mhz' is missing from *}
+
+test measure-1.5 {bw_mhz = nan fails} -body {
+    measure::log_figures [file join $cases ngspice_ac_nan.log] bw_mhz
+} -returnCodes error -match glob -result {figure 'bw_mhz' in * is not a number: 'nan'}
+
+test measure-1.6 {bw_mhz = 1.2.3 fails} -body {
+    measure::log_figures [file join $cases ngspice_ac_garbled.log] bw_mhz
+} -returnCodes error -match glob -result {figure 'bw_mhz' in * is not a number: '1.2.3'}
+
+test measure-1.7 {inf, an overflow and a hexadecimal value fail} -body {
+    set messages {}
+    foreach value {inf -Inf 1e999 0x10 {}} {
+        lappend messages [catch {measure::text_figures "x = $value\n" x}]
+    }
+    set messages
+} -result {1 1 1 1 1}
+
+test measure-1.8 {a leading zero is decimal, not octal} -body {
+    measure::text_figures "code = 010\nvalue = 08.5\n" {code value}
+} -result {code 10.0 value 8.5}
+
+test measure-1.9 {a figure printed twice with different values fails} -body {
+    measure::text_figures "bw_mhz = 150\nbw_mhz = 120\n" bw_mhz
+} -returnCodes error -match glob -result {figure 'bw_mhz' is printed with different values *}
+
+test measure-1.10 {names match in any case, only requested figures are checked} -body {
+    measure::text_figures "BW_MHZ = 1.5e2\nother = nan\n" bw_mhz
+} -result {bw_mhz 150.0}
+
+# ----------------------------------------------------------------------
+# Bandwidth
+# ----------------------------------------------------------------------
+
+test measure-2.1 {single pole at 137 MHz, linear magnitude, within 1 %} -body {
+    set bandwidth [measure::bandwidth $grid [single_pole $grid 137e6] linear]
+    expr {[relative_error $bandwidth 137e6] < 0.01}
+} -result 1
+
+test measure-2.2 {single pole given in dB gives the linear answer} -body {
+    set magnitudes [single_pole $grid 137e6]
+    set linear [measure::bandwidth $grid $magnitudes linear]
+    set db [measure::bandwidth $grid [to_db $magnitudes] db]
+    expr {[relative_error $db $linear] < 1e-9 && [relative_error $db 137e6] < 0.01}
+} -result 1
+
+test measure-2.3 {single pole on the ac bench grid of 40 points a decade, within 0.1 %} -body {
+    set fine [log_grid 1.3e6 3e9 40]
+    set bandwidth [measure::bandwidth $fine [single_pole $fine 137e6] linear]
+    expr {[relative_error $bandwidth 137e6] < 0.001}
+} -result 1
+
+test measure-2.4 {two real poles at 100 and 300 MHz, within 1 %} -body {
+    # (1 + u/a)(1 + u/b) = 2 with u = f^2, a = 100 MHz^2, b = 300 MHz^2
+    set a 1e16
+    set b 9e16
+    set quadratic [expr {1.0 / ($a * $b)}]
+    set linear [expr {1.0 / $a + 1.0 / $b}]
+    set u [expr {(-$linear + sqrt($linear ** 2 + 4.0 * $quadratic)) / (2.0 * $quadratic)}]
+    set expected [expr {sqrt($u)}]
+    set bandwidth [measure::bandwidth $grid [two_pole $grid 100e6 300e6] linear]
+    list [format %.1f [expr {$expected / 1e6}]] [expr {[relative_error $bandwidth $expected] < 0.01}]
+} -result {91.2 1}
+
+test measure-2.5 {Butterworth at 150 MHz returns 150 MHz, within 1 %} -body {
+    set bandwidth [measure::bandwidth $grid [butterworth $grid 150e6] linear]
+    expr {[relative_error $bandwidth 150e6] < 0.01}
+} -result 1
+
+test measure-2.6 {peaked response is measured from its low-frequency value} -body {
+    # Q = 2 peaks by 6.3 dB, and its half-power point lies at 1.4845 f0.
+    set magnitudes {}
+    foreach f $grid {
+        set x [expr {$f / 100e6}]
+        lappend magnitudes [expr {1.0 / sqrt((1.0 - $x * $x) ** 2 + ($x / 2.0) ** 2)}]
+    }
+    set bandwidth [measure::bandwidth $grid $magnitudes linear]
+    expr {[relative_error $bandwidth 148.45e6] < 0.01}
+} -result 1
+
+test measure-2.7 {a response that never falls 3 dB fails} -body {
+    set magnitudes {}
+    foreach f $grid {
+        lappend magnitudes [expr {1.0 / sqrt(1.0 + 0.9 * ($f / 1e9) ** 2 / (1.0 + ($f / 1e9) ** 2))}]
+    }
+    measure::bandwidth $grid $magnitudes linear
+} -returnCodes error -match glob -result {response never falls 3 dB below its low-frequency value*}
+
+test measure-2.8 {a response that falls 2.9 dB fails} -body {
+    measure::bandwidth {1e6 1e7 1e8 1e9} {0 -1 -2 -2.9} db
+} -returnCodes error -match glob -result {response never falls 3 dB*}
+
+test measure-2.9 {lists of different length fail} -body {
+    measure::bandwidth {1e6 1e7 1e8} {1 0.5} linear
+} -returnCodes error -result {response has 3 frequencies but 2 magnitudes}
+
+test measure-2.10 {a single point fails} -body {
+    measure::bandwidth {1e6} {1} linear
+} -returnCodes error -result {response has 1 points, at least 2 are needed}
+
+test measure-2.11 {a non-number fails} -body {
+    measure::bandwidth {1e6 1e7 1e8} {1 nan 0.1} linear
+} -returnCodes error -result {magnitude is not a number: 'nan'}
+
+test measure-2.12 {falling or repeated frequencies fail} -body {
+    measure::bandwidth {1e6 1e8 1e7} {1 0.9 0.1} linear
+} -returnCodes error -match glob -result {frequencies must be positive and rising*}
+
+test measure-2.13 {an unknown scale and a non-positive linear magnitude fail} -body {
+    list [catch {measure::bandwidth {1e6 1e7} {1 0.1} dbv}] \
+        [catch {measure::bandwidth {1e6 1e7} {1 0} linear}]
+} -result {1 1}
+
+test measure-2.14 {the crossing is interpolated on log frequency} -body {
+    # Half power lies 3.0103/6 of the way from 10 to 100 MHz on log f.
+    set bandwidth [measure::bandwidth {1e6 1e7 1e8} {0 0 -6} db]
+    expr {[relative_error $bandwidth [expr {10.0 ** (7.0 + 10.0 * log10(2.0) / 6.0)}]] < 1e-9}
+} -result 1
+
+# ----------------------------------------------------------------------
+# Code picks
+# ----------------------------------------------------------------------
+
+# Readings of a die that reads 74.0 uA at code 3, in steps of 7.4 uA.
+set rising  {51.8 59.2 66.6 74.0 81.4 88.8 96.2 103.6}
+set falling [lreverse $rising]
+
+test measure-3.1 {magnitude pick, rising readings, target nearer the upper code} -body {
+    measure::magnitude_code $rising 78.125
+} -result 4
+
+test measure-3.2 {magnitude pick, rising readings, target nearer the lower code} -body {
+    measure::magnitude_code $rising 77.0
+} -result 3
+
+test measure-3.3 {magnitude pick, falling readings, target nearer the upper code} -body {
+    measure::magnitude_code $falling 78.125
+} -result 3
+
+test measure-3.4 {magnitude pick, falling readings, target nearer the lower code} -body {
+    measure::magnitude_code $falling 77.0
+} -result 4
+
+test measure-3.5 {magnitude pick with unequal steps} -body {
+    list [measure::magnitude_code {40 52 61 69 76.9 83 95 101} 78.125] \
+        [measure::magnitude_code {101 95 83 79.1 76.9 69 61 52} 78.125]
+} -result {4 3}
+
+test measure-3.6 {magnitude pick, target beyond either end} -body {
+    list [measure::magnitude_code $rising 20] [measure::magnitude_code $rising 200] \
+        [measure::magnitude_code $falling 20] [measure::magnitude_code $falling 200]
+} -result {0 7 7 0}
+
+test measure-3.7 {magnitude pick, an exact tie goes to the lower code} -body {
+    list [measure::magnitude_code {50 60 70 80 90 100 110 120} 75] \
+        [measure::magnitude_code {120 110 100 90 80 70 60 50} 75]
+} -result {2 4}
+
+test measure-3.8 {magnitude pick needs eight numeric readings} -body {
+    list [catch {measure::magnitude_code {70 80 90} 78.125}] \
+        [catch {measure::magnitude_code {51.8 59.2 66.6 nan 81.4 88.8 96.2 103.6} 78.125}]
+} -result {1 1}
+
+test measure-3.9 {slope pick, rising slopes} -body {
+    measure::slope_code {-0.30 -0.13 0.02 0.18 0.40 0.55 0.72 0.90}
+} -result 2
+
+test measure-3.10 {slope pick, falling slopes} -body {
+    measure::slope_code {0.90 0.72 0.55 0.40 0.18 0.02 -0.13 -0.30}
+} -result 5
+
+test measure-3.11 {slope pick by magnitude, not signed value} -body {
+    list [measure::slope_code {-0.62 -0.45 -0.29 -0.14 -0.05 0.04 0.22 0.34}] \
+        [measure::slope_code {-0.62 -0.45 -0.29 -0.14 -0.04 0.05 0.22 0.34}]
+} -result {5 4}
+
+test measure-3.12 {table lookup picks the row of nearest R0} -body {
+    set rows {{71.52 5} {78.04 4} {84.91 3}}
+    list [measure::table_code $rows 74.0] [measure::table_code $rows 75.0] \
+        [measure::table_code $rows 82.0] [measure::table_code $rows 60.0] \
+        [measure::table_code $rows 99.0] [measure::table_code [lreverse $rows] 74.0]
+} -result {5 4 3 5 3 5}
+
+test measure-3.13 {table lookup, an exact tie goes to the lower R0} -body {
+    measure::table_code {{70.0 5} {80.0 4}} 75.0
+} -result 5
+
+# ----------------------------------------------------------------------
+# Generator rule
+# ----------------------------------------------------------------------
+
+test measure-4.1 {good slopes give the code nearest zero} -body {
+    list [measure::slope_table_code {-0.62 -0.45 -0.29 -0.14 -0.03 0.09 0.22 0.34}] \
+        [measure::slope_table_code {0.34 0.22 0.09 -0.03 -0.14 -0.29 -0.45 -0.62}]
+} -result {4 3}
+
+test measure-4.2 {code 0 and code 7 slopes both negative fail} -body {
+    measure::slope_table_code {-0.95 -0.83 -0.71 -0.60 -0.49 -0.38 -0.27 -0.16}
+} -returnCodes error -match glob -result {slopes at codes 0 and 7 do not have opposite signs*}
+
+test measure-4.3 {code 0 and code 7 slopes both positive fail} -body {
+    measure::slope_table_code {0.16 0.27 0.38 0.49 0.60 0.71 0.83 0.95}
+} -returnCodes error -match glob -result {slopes at codes 0 and 7 do not have opposite signs*}
+
+test measure-4.4 {a zero slope at an end code fails} -body {
+    list [catch {measure::slope_table_code {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7}}] \
+        [catch {measure::slope_table_code {-0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0}}]
+} -result {1 1}
+
+test measure-4.5 {a pick of end code 7 fails} -body {
+    measure::slope_table_code {-0.47 -0.40 -0.33 -0.26 -0.19 -0.12 -0.06 0.02}
+} -returnCodes error -match glob -result {slope pick is end code 7*}
+
+test measure-4.6 {a pick of end code 0 fails} -body {
+    measure::slope_table_code {-0.01 0.10 0.22 0.35 0.47 0.60 0.72 0.85}
+} -returnCodes error -match glob -result {slope pick is end code 0*}
+
+test measure-4.7 {seven slopes or a garbled slope fail} -body {
+    list [catch {measure::slope_table_code {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.3}}] \
+        [catch {measure::slope_table_code {-0.3 -0.2 -0.1 0.0 x 0.2 0.3 0.4}}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------
+# Slope table file
+# ----------------------------------------------------------------------
+
+set expected_table {* ----------------------------------------------------------------------
+* slope_table.inc  slope code against the 27 C replica reading
+* ----------------------------------------------------------------------
+* Generated by tcl/slope_table.tcl (make slope-table) from the tempco
+* bench at tt, ss_cold and ff_cold. Do not edit by hand.
+.control
+compose slope_table_r0_ua values 71.52 78.04 84.91
+compose slope_table_code  values 5 4 4
+.endc
+}
+
+test measure-5.1 {a table round-trips through write and read, sorted by R0} -body {
+    set path [file join $scratch round_trip.inc]
+    measure::write_slope_table $path {{78.04 4} {84.912 4} {71.5249 5}}
+    list [expr {[read_text $path] eq $expected_table}] [measure::read_slope_table $path]
+} -result {1 {{71.52 5} {78.04 4} {84.91 4}}}
+
+test measure-5.2 {ngspice parses the written table into its two vectors} -body {
+    set folder [file join $scratch ngspice_table]
+    file mkdir $folder
+    measure::write_slope_table [file join $folder slope_table.inc] {{78.04 4} {84.91 3} {71.52 5}}
+    write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    write_text [file join $folder table.sp] [join {
+        "slope table parse"
+        ".include slope_table.inc"
+        "r1 a 0 1k"
+        "v1 a 0 1"
+        ".control"
+        "op"
+        "let rows = length(slope_table_code)"
+        "let second_r0 = slope_table_r0_ua[1]"
+        "let second_code = slope_table_code[1]"
+        "print rows second_r0 second_code"
+        ".endc"
+        ".end"
+        ""} \n]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b table.sp >& table.log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed: $message"
+    }
+    set figures [measure::log_figures [file join $folder table.log] {rows second_r0 second_code}]
+    list [dict get $figures rows] [dict get $figures second_r0] [dict get $figures second_code]
+} -result {3.0 78.04 4.0}
+
+proc garbled_table {name text} {
+    set path [file join $::scratch $name.inc]
+    write_text $path $text
+    return [measure::read_slope_table $path]
+}
+
+test measure-5.3 {a missing table fails} -body {
+    measure::read_slope_table [file join $scratch no_such_table.inc]
+} -returnCodes error -match glob -result {slope table * is missing}
+
+test measure-5.4 {a table without .endc fails} -body {
+    garbled_table no_end [string map {.endc {}} $expected_table]
+} -returnCodes error -match glob -result {slope table * has no complete .control block}
+
+test measure-5.5 {a table whose vectors differ in length fails} -body {
+    garbled_table short_codes [string map {{values 5 4 4} {values 5 4}} $expected_table]
+} -returnCodes error -match glob -result {slope table * has 3 readings but 2 codes}
+
+test measure-5.6 {a table holding code 9 fails} -body {
+    garbled_table code_nine [string map {{values 5 4 4} {values 5 9 4}} $expected_table]
+} -returnCodes error -match glob -result {slope code in * must be a code from 0 to 7, got '9'}
+
+test measure-5.7 {a table holding a garbled R0 fails} -body {
+    garbled_table garbled_r0 [string map {78.04 78.0.4} $expected_table]
+} -returnCodes error -match glob -result {R0 in * is not a number: '78.0.4'}
+
+test measure-5.8 {a table with R0 out of order fails} -body {
+    garbled_table unsorted [string map {{71.52 78.04} {78.04 71.52}} $expected_table]
+} -returnCodes error -match glob -result {slope table * R0 values are not positive and rising}
+
+test measure-5.9 {a table with a stray line fails} -body {
+    garbled_table stray [string map {.endc "let x = 1\n.endc"} $expected_table]
+} -returnCodes error -match glob -result {slope table * line 9 is not understood: 'let x = 1'}
+
+test measure-5.10 {a table missing its code vector fails} -body {
+    garbled_table no_codes [string map {{compose slope_table_code  values 5 4 4} {}} $expected_table]
+} -returnCodes error -match glob -result {slope table * has no slope_table_code}
+
+test measure-5.11 {writing refuses a code of 8, no rows and a shared R0} -body {
+    set path [file join $scratch refused.inc]
+    list [catch {measure::write_slope_table $path {{78.04 8}}}] \
+        [catch {measure::write_slope_table $path {}}] \
+        [catch {measure::write_slope_table $path {{78.041 4} {78.039 5}}}] \
+        [file exists $path]
+} -result {1 1 1 0}
+
+file delete -force $scratch
+cleanupTests
