@@ -24,9 +24,23 @@ idiffn inn sub dc 0 ac 0.5 180
 * (ip + in)/2 the mean photodiode current. The vsub branch carries
 * ip + in, since the test currents are open during the substrate run.
 
+* A failed analysis leaves the previous plot current, and a failed let
+* leaves the vector as it was, so every figure starts as a sentinel.
+
 * differential transimpedance
+set plot_before = $curplot
 ac lin 1 10meg 10meg
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: the differential ac run did not run"
+  quit 1
+end
+let zdm = -1
 let zdm = abs(v(outp) - v(outn))
+if zdm le 0
+  echo "Error: no differential output in the differential run"
+  quit 1
+end
 set dm_plot = $curplot
 
 * substrate through both photodiodes
@@ -34,12 +48,31 @@ alter @idiffp[acmag] = 0
 alter @idiffn[acmag] = 0
 alter @vsub[acmag] = 1
 ac lin 1 10meg 10meg
+strcmp plot_same $curplot $dm_plot
+if $plot_same = 0
+  echo "Error: the substrate ac run did not run"
+  quit 1
+end
+let icm = -1
 let icm = abs(i(vsub))/2
+if icm le 0
+  echo "Error: no substrate current in the substrate run"
+  quit 1
+end
 let zcm = abs(v(outp) - v(outn))/icm
 
+* figures
+let cmrr = 1e99
+let zdm_db = 1e99
+let zcm_db = 1e99
 let cmrr = db({$dm_plot}.zdm/zcm)
 let zdm_db = db({$dm_plot}.zdm)
 let zcm_db = db(zcm)
+if abs(cmrr) + abs(zdm_db) + abs(zcm_db) > 1e98
+  echo "Error: the rejection could not be computed"
+  quit 1
+end
+
 echo "zdm_10mhz_dbohm = $&zdm_db"
 echo "zcm_10mhz_dbohm = $&zcm_db"
 echo "cmrr_db = $&cmrr"

@@ -15,6 +15,12 @@ iph inp sub dc 0 ac 1
 
 .control
 
+* A failed ac leaves the previous plot current, where a meas would find
+* the last temperature's figure again, and a failed meas or let leaves
+* its vector as it was. So every sweep is checked to be new and whole,
+* and every measure starts as a sentinel.
+set sweep_stop = 3g
+
 * ----------------------------------------------------------------------
 * Bandwidth at eight temperatures, trimmed codes
 * ----------------------------------------------------------------------
@@ -28,11 +34,39 @@ while $index <= 8
   set t = $temps[$index]
   set label = $labels[$index]
   option temp = $t
-  ac dec 40 1meg 3g
+
+  * sweep
+  set plot_before = $curplot
+  ac dec 40 1meg $sweep_stop
+  strcmp plot_same $curplot $plot_before
+  if $plot_same = 0
+    echo "Error: the ac sweep at $t C did not run"
+    quit 1
+  end
+  if real(frequency[length(frequency) - 1]) < 0.999*$sweep_stop
+    echo "Error: the ac sweep at $t C stopped short of its end"
+    quit 1
+  end
+
+  * midband
   let zt = db(v(outp) - v(outn))
+  let zt_mid = -1e99
   meas ac zt_mid find zt at=1meg
+  if zt_mid < -1e98
+    echo "Error: the measure zt_mid failed at $t C"
+    quit 1
+  end
+
+  * -3 dB edge
   let zt_edge = zt_mid - 3
+  let f3db = -1
   meas ac f3db when zt=zt_edge fall=1
+  if f3db le 0
+    echo "Error: the measure f3db failed at $t C, no -3 dB point in the sweep"
+    quit 1
+  end
+
+  * extremes
   let bw = f3db/1e6
   echo "bw_mhz_$label = $&bw"
   if bw < $bw_low
@@ -62,11 +96,37 @@ while $code < 8
   alter vsupply dc = $vcorner
   foreach t 40 50 60
     option temp = $t
-    ac dec 40 1meg 3g
+
+    * sweep
+    set plot_before = $curplot
+    ac dec 40 1meg $sweep_stop
+    strcmp plot_same $curplot $plot_before
+    if $plot_same = 0
+      echo "Error: the ac sweep at slope code $code and $t C did not run"
+      quit 1
+    end
+    if real(frequency[length(frequency) - 1]) < 0.999*$sweep_stop
+      echo "Error: the ac sweep at slope code $code and $t C stopped short of its end"
+      quit 1
+    end
+
+    * midband
     let zt = db(v(outp) - v(outn))
+    let zt_mid = -1e99
     meas ac zt_mid find zt at=1meg
+    if zt_mid < -1e98
+      echo "Error: the measure zt_mid failed at slope code $code and $t C"
+      quit 1
+    end
+
+    * -3 dB edge
     let zt_edge = zt_mid - 3
+    let f3db = -1
     meas ac f3db when zt=zt_edge fall=1
+    if f3db le 0
+      echo "Error: the measure f3db failed at slope code $code and $t C, no -3 dB point in the sweep"
+      quit 1
+    end
     set bw_$t = "$&f3db"
   end
   let slope_pct = 100*($bw_60 - $bw_40)/20/$bw_50
@@ -75,9 +135,15 @@ while $code < 8
   set code = "$&next"
 end
 
+* trim reading against target
 alterparam slope = $trim_slope
 reset
+let current_error = 1e99
 let current_error = 100*($trim_reading/78.125 - 1)
+if current_error > 1e98
+  echo "Error: no trim reading to compare"
+  quit 1
+end
 echo "current_error_pct = $&current_error"
 .endc
 .end

@@ -3,11 +3,19 @@
 * ----------------------------------------------------------------------
 * Needs fixture.inc and slope_table.inc ahead of it. Leaves the circuit at
 * the corner's own temperature and supply with the trimmed codes applied.
+* A failed op leaves the previous plot current, so each op is checked to
+* have made a plot of its own before its reading is used.
 
 .control
 
 * corner as given
+set plot_before = $curplot
 op
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: an operating point of the trim did not run"
+  quit 1
+end
 let trim_t = v(tprobe)
 let trim_v = v(vdd)
 set tcorner = "$&trim_t"
@@ -19,7 +27,13 @@ alterparam slope = 4
 reset
 option temp = 27
 alter vsupply dc = 1.8
+set plot_before = $curplot
 op
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: an operating point of the trim did not run"
+  quit 1
+end
 let trim_r = -i(vibtest)*1e6
 set r0 = "$&trim_r"
 
@@ -32,7 +46,13 @@ while $code < 8
   reset
   option temp = 27
   alter vsupply dc = 1.8
+  set plot_before = $curplot
   op
+  strcmp plot_same $curplot $plot_before
+  if $plot_same = 0
+    echo "Error: an operating point of the trim did not run"
+    quit 1
+  end
   let trim_r = -i(vibtest)*1e6
   let trim_e = abs(trim_r - 78.125)
   if trim_e < $trim_err
@@ -68,7 +88,13 @@ alterparam slope = $trim_slope
 reset
 option temp = 27
 alter vsupply dc = 1.8
+set plot_before = $curplot
 op
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: an operating point of the trim did not run"
+  quit 1
+end
 let trim_r = -i(vibtest)*1e6
 set trim_reading = "$&trim_r"
 

@@ -36,7 +36,9 @@ The findings are listed below by label.
      - The slope code sets a signed mix of the constant-gm and VGS/R
        currents, with code 4 as pure constant-gm, so the range reaches well
        past the needed slope. The constant-gm resistor is not res_xhigh_po,
-       because ngspice drops its temperature coefficient.
+       because ngspice drops its temperature coefficient. The falling cell
+       holds a low-Vt pMOS VSG, since the nMOS VGS of the kit falls too
+       slowly.
      - The tempco bench prints slope50_code0 and slope50_code7 at every
        corner. ``make slope-table`` fails when the two have the same sign or
        when its pick is an end code, and a tcltest case in
@@ -104,7 +106,7 @@ The findings are listed below by label.
        the table at the first reading. Every corner bench runs the same
        procedure, so each row is judged with the shift included.
      - The tempco bench prints the 27 C current error after the whole trim
-       (trim_error_pct).
+       (current_error_pct).
    * - DR7
      - The tail blocks common mode, so CMRR is about RF/ΔRF. RF drawn
        0.69 µm wide has a pair mismatch near 2 % from head resistance,
@@ -151,10 +153,11 @@ The findings are listed below by label.
        reference drifts with temperature, while the startup row compared the
        output only with the circuit's own operating point.
      - moderate
-     - VOCM is vdd/4 from four equal res_high_po units. The startup bench
-       prints the output common mode against 0.45 V, and the project's
-       configuration holds it to 0.45 V ± 10 % at every corner as row ocm
-       (startup.ocm_error_pct within ±10 %).
+     - VOCM is made in bunta_bias as a res_high_po carrying a quarter of
+       each bias cell current, so its rising and falling parts cancel and
+       it does not follow vdd. The startup bench prints the output common
+       mode against 0.45 V, and the project's configuration holds it to
+       0.45 V ± 10 % at every corner as row ocm (startup.ocm_error_pct).
      - The startup bench, row ocm of the project's configuration.
 
 2 Runs in the first cut
@@ -164,8 +167,9 @@ The first cut contains the benches ac, tempco, noise, loop, startup, cmrr,
 supply, prbs and step. They are run by ``signoff run signoff/bunta.toml`` at
 the corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The Tcl measurement and
 trim code is covered by the tcltest files tests/measure.test,
-tests/slope_table.test and tests/trim.test, with their inputs in
-tests/cases.
+tests/slope_table.test, tests/trim.test and tests/loop.test, with their
+inputs in tests/cases. tests/loop.test runs the Tian probe code of the loop
+bench (benches/tian.inc) around the known-answer circuit of DR3.
 
 The drawn core and its layout fault, the model with ``make eye``, and the code
 comparison with ``make trim`` at ss_hot, ss_cold and ff_hot are later work.

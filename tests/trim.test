@@ -12,11 +12,6 @@ set script  [file join $root tcl trim.tcl]
 source $script
 file mkdir $scratch
 
-# The comparison with the ac bench takes minutes, so BUNTA_QUICK=1 leaves
-# it out. Without that request it runs, and a missing bench or circuit
-# fails it.
-testConstraint fullRun [expr {![info exists env(BUNTA_QUICK)] || $env(BUNTA_QUICK) ne "1"}]
-
 proc run_tester {arguments} {
     set failed [catch {exec [info nameofexecutable] $::script {*}$arguments} output options]
     set status 0
@@ -280,7 +275,7 @@ proc last_lines {path count} {
     return [join [lrange $lines end-[expr {$count - 1}] end] \n]
 }
 
-test trim-5.1 {the in-deck trim and make trim DIE=tt give the same codes at tt} -constraints fullRun -body {
+test trim-5.1 {the in-deck trim and make trim DIE=tt give the same codes at tt} -body {
     if {[catch {exec [info nameofexecutable] $script tt 2>@1} tester]} {
         error "tclsh tcl/trim.tcl tt failed, so the in-deck trim is not compared\n$tester"
     }
