@@ -25,7 +25,7 @@ else ifeq ($(CORNER),ff)
 endif
 
 SIM_BENCHES   := ac noise loop step
-BLOCK_BENCHES := block_bias block_tail block_core
+BLOCK_BENCHES := block_bias block_tail block_core block_cmfb
 
 .PHONY: help sim blocks trim slope-table test tcltest signoff check-kit check-corner
 

@@ -22,17 +22,12 @@ xbias s0 s1 s2 nsum nbias vocm vdd 0 bunta_bias
 xdiode nsum nsum 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.6 ps=5.6
 
 .control
-let tlist = vector(3)
-let tlist[0] = -40
-let tlist[1] = 27
-let tlist[2] = 125
 foreach code 0 4 7
   alterparam slope = $code
   reset
   foreach t -40 27 125
     option temp = $t
     op
-    save all @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
     let icgm = @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]*-1e6
     let ivgs = @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]*-1e6
     let iref = @m.xdiode.msky130_fd_pr__nfet_01v8[id]*1e6
@@ -42,15 +37,16 @@ foreach code 0 4 7
     echo "code $code temp $t icgm_ua = $&icgm ivgs_ua = $&ivgs iref_ua = $&iref start_cgm_ua = $&istc start_vgs_ua = $&istv nsum = $&v(nsum) nbias = $&v(nbias) vocm = $&v(vocm)"
   end
 end
- 
+
 * start-up and settling from a 1 us supply ramp
 alterparam slope = 4
 reset
 option temp = 27
+save v(xbias.nd) @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n 6u
 meas tran icgm_end avg @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] from=5u to=6u
 meas tran ivgs_end avg @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] from=5u to=6u
-meas tran ngv_low min v(xbias.nd) from=5u to=6u
-meas tran ngv_high max v(xbias.nd) from=5u to=6u
+meas tran nd_low min v(xbias.nd) from=5u to=6u
+meas tran nd_high max v(xbias.nd) from=5u to=6u
 .endc
 .end

@@ -35,7 +35,7 @@ echo "vg2 = $&v(g2p)"
 echo "vs2 = $&v(xcore.s2)"
 echo "vptail = $&v(ptail)"
 echo "vctl = $&v(xcmfb.vctl)"
-echo "vocm = $&v(xcmfb.vocm)"
+echo "vocm = $&v(vocm)"
 echo "vcm = $&v(xcmfb.cm)"
 echo "vts = $&v(xcmfb.ts)"
 echo "vota = $&v(xcmfb.ota)"

@@ -31,7 +31,9 @@ foreach code 0 3 7
   let i1 = -i(vtail1)*1e3
   let ir = -i(vibtest)*1e6
   let ratio = i1*1e3/ir
-  echo "mag $code i1_ma = $&i1 replica_ua = $&ir ratio = $&ratio"
+  echo "i1_ma_code$code = $&i1"
+  echo "replica_ua_code$code = $&ir"
+  echo "ratio_code$code = $&ratio"
 end
 alterparam mag = 7
 reset

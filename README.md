@@ -55,7 +55,7 @@ The pins of `bunta` are given in the next table.
 
 ## 3 Results
 
-The figures below come from one run of `signoff run signoff/bunta.toml` on the schematic at commit 63f09f9, on 2026-12-23. Every figure is taken after the production trim, which each bench repeats at 27 C and 1.80 V before it restores the corner. The core is not drawn yet, so no figure comes from an extracted layout, and the model is not built.
+The figures below come from the `signoff run signoff/bunta.toml` that `.ci/run` made on a clean clone of commit 4663db9, on the schematic, on 2026-12-23. Every figure is taken after the production trim, which each bench repeats at 27 C and 1.80 V before it restores the corner. The core is not drawn yet, so no figure comes from an extracted layout, and the model is not built.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
