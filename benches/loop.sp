@@ -43,7 +43,13 @@ iprobe_c 0 ptail_m7 dc 0 ac 0
 alter @vprobe_a[acmag] = 1
 alter @vprobe_b[acmag] = 1
 alter @vprobe_b[acphase] = 180
+set plot_before = $curplot
 ac dec 40 1meg 10g
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: a loop-gain ac run did not run"
+  quit 1
+end
 set tian_plot = $curplot
 alter @vprobe_a[acmag] = 0
 alter @vprobe_b[acmag] = 0
@@ -73,7 +79,13 @@ alter @iprobe_b[acmag] = 0
 alter @vprobe_a[acmag] = 1
 alter @vprobe_b[acmag] = 1
 alter @vprobe_b[acphase] = 0
+set plot_before = $curplot
 ac dec 40 1meg 10g
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: a loop-gain ac run did not run"
+  quit 1
+end
 set tian_plot = $curplot
 alter @vprobe_a[acmag] = 0
 alter @vprobe_b[acmag] = 0
@@ -90,7 +102,7 @@ set tian_low   = 1meg
 .include benches/tian.inc
 
 .control
-meas ac cm_tmax max tian_gain_db
+let cm_tmax = tian_peak_db
 echo "t0_stage1_cm_db = $&tian_t0_db"
 echo "t_max_stage1_cm_db = $&cm_tmax"
 
@@ -107,7 +119,13 @@ end
 alter @iprobe_a[acmag] = 0
 alter @iprobe_b[acmag] = 0
 alter @vprobe_c[acmag] = 1
+set plot_before = $curplot
 ac dec 40 1k 10g
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: a loop-gain ac run did not run"
+  quit 1
+end
 set tian_plot = $curplot
 alter @vprobe_c[acmag] = 0
 alter @iprobe_c[acmag] = 1

@@ -48,7 +48,17 @@ foreach peak 2 8
   let peak_current = $peak*1e-6
   set peak_value = "$&peak_current"
   alter @gph[gain] = $peak_value
+  set plot_before = $curplot
   tran 50p $&prbs_end_time 0 100p
+  strcmp plot_same $curplot $plot_before
+  if $plot_same = 0
+    echo "Error: the $peak uA record did not run"
+    quit 1
+  end
+  if time[length(time) - 1] < 0.999*prbs_end_time
+    echo "Error: the $peak uA record stopped early"
+    quit 1
+  end
 
   let bit = prbs_bit_time
   let start = prbs_record_start

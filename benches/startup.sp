@@ -29,7 +29,13 @@ iph inp sub dc 0
 * final value of a ramp, so a cell that stays off cannot pass.
 
 * tail current as the sum of the four tail devices
+set plot_before = $curplot
 op
+strcmp plot_same $curplot $plot_before
+if $plot_same = 0
+  echo "Error: the reference operating point did not run"
+  quit 1
+end
 let reference_tail = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
 let reference_cgm  = abs(@m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
 let reference_vgs  = abs(@m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -91,7 +97,13 @@ foreach run 1 2
     set max_step  = 100e-9
   end
   alter @vsupply[pwl] = [ 0 0 $ramp_time $vcorner ]
+  set plot_before = $curplot
   tran 10n $stop_time 0 $max_step
+  strcmp plot_same $curplot $plot_before
+  if $plot_same = 0
+    echo "Error: the $ramp ramp did not run"
+    quit 1
+  end
 
   * run complete
   let points = length(time)
@@ -173,5 +185,10 @@ end
 echo "settle_us = $settle_worst"
 echo "start_cgm_pct = $start_cgm_worst"
 echo "start_vgs_pct = $start_vgs_worst"
+if $start_cgm_worst > $start_vgs_worst
+  echo "start_device_pct = $start_cgm_worst"
+else
+  echo "start_device_pct = $start_vgs_worst"
+end
 .endc
 .end

@@ -16,6 +16,15 @@
 * Tian's loop gain from a voltage and a current injection at one probe
 define tian(vx_v, ip_v, vx_i, ip_i) -1/(1 - 1/(2*(ip_v*vx_i - vx_v*ip_i) + vx_v + ip_i))
 
+* Both runs must have made plots of their own. A failed second run would
+* leave the first one current, and the formula would take one run twice.
+* strcmp gives 0 for equal names
+strcmp tian_same $curplot $tian_plot
+if $tian_same = 0
+  echo "Error: the current injection run of loop $tian_name did not run"
+  quit 1
+end
+
 * loop gain
 let tian_gain      = tian({$tian_plot}.v($tian_node), {$tian_plot}.i($tian_probe), v($tian_node), i($tian_probe))
 let tian_gain_db   = db(tian_gain)

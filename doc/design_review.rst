@@ -54,7 +54,9 @@ The findings are listed below by label.
        corner that hurts it with the magnitude code one step off, and a PMOS
        bleed is kept as a fallback.
      - The ac bench prints sat_tail1_v, sat_sink_v, sat_m2_v and sat_m7_v
-       at every corner.
+       at every corner, and the project's rows headroom_tail,
+       headroom_sink, headroom_m2 and headroom_m7 hold each to at least
+       50 mV.
    * - DR3
      - A single Tian probe in RFa, with the loop through RFb still closed,
        returns a loop gain of about 0.75 at low frequency that never crosses
@@ -92,9 +94,11 @@ The findings are listed below by label.
        against them. Vdd and the code pins are ramped over a short and a
        long time, a value that never arrives prints the simulation length,
        and the start-up device current after settling is printed.
-     - The startup bench at every corner. The planted dead start-up device
-       is a patch in tests/faults/, run by signoff as a [[fault]] entry
-       against the startup row.
+     - The startup bench at every corner, with the project's row
+       startup_device holding each start-up device under 1 % of its cell's
+       current. The planted dead start-up device is a patch in
+       tests/faults/, run by signoff as a [[fault]] entry against the
+       startup row.
    * - DR6
      - With the signed slope mix, Icgm and Ivgs differ by up to 15 % at
        27 C on poly-corner dies. The slope code applied after the magnitude

@@ -9,11 +9,11 @@
 * ----------------------------------------------------------------------
 
 * input pair
-XM1a d1p inp tail1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=60 ad=45.0 as=45.0 pd=360 ps=360 $ gm/ID 14 at 1.25 mA, VGS low enough for ss_hot
+XM1a d1p inp tail1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=60 ad=45.0 as=45.0 pd=360 ps=360 $ gm/ID 17 at 1.25 mA, 0.25 um keeps gds well under 1/RD at ff
 XM1b d1n inn tail1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=60 ad=45.0 as=45.0 pd=360 ps=360 $ matched to M1a
 
 * drain loads
-XRDa vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ 250 ohm, gm1*RD about 4.5
+XRDa vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ 250 ohm, gm1*RD about 5.4
 XRDb vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ matched to RDa
 
 * feedback resistors, two equal segments each

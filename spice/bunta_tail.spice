@@ -7,7 +7,8 @@
 * ----------------------------------------------------------------------
 * Reference diode
 * ----------------------------------------------------------------------
-* One unit of the DAC is 12.5 times this diode, so I1 = 12.5*Iref*(7 + m).
+* One unit of the DAC carries 12.5 times the diode current, so
+* I1 = 12.5*Iref*(7 + m).
 
 XMREF nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.5 nf=1 ad=0.9 as=0.9 pd=6.4 ps=6.4 $ wider than a unit/12.5, since it runs at twice the VDS of the tail
 

@@ -78,12 +78,19 @@ proc read_text {path} {
 
 set grid [log_grid 1e6 10e9 20]
 
+# broken runs, each one line away from the good log
+set good_log [read_text [file join $cases ngspice_ac.txt]]
+write_text [file join $scratch ngspice_ac_missing.log] \
+    [string map {"bw_mhz = 136.681\n" "" "zt_dbohm = 59.99976862\n" "" "peaking_db = 0.0493548\n" "" "mid = -2.313771e-04\n" ""} $good_log]
+write_text [file join $scratch ngspice_ac_nan.log] [string map {"bw_mhz = 136.681" "bw_mhz = nan"} $good_log]
+write_text [file join $scratch ngspice_ac_garbled.log] [string map {"bw_mhz = 136.681" "bw_mhz = 1.2.3"} $good_log]
+
 # ----------------------------------------------------------------------
 # ngspice figures
 # ----------------------------------------------------------------------
 
 test measure-1.1 {meas, echo and print lines read from a log} -body {
-    set figures [measure::log_figures [file join $cases ngspice_ac.log] {bw_mhz f3db zt_dbohm mid}]
+    set figures [measure::log_figures [file join $cases ngspice_ac.txt] {bw_mhz f3db zt_dbohm mid}]
     list [dict get $figures bw_mhz] [dict get $figures f3db] \
         [format %.6f [dict get $figures zt_dbohm]] [dict get $figures mid]
 } -result {136.681 136680700.0 59.999769 -0.0002313771}
@@ -98,15 +105,15 @@ test measure-1.3 {an empty log fails} -body {
 } -returnCodes error -match glob -result {ngspice log * is empty}
 
 test measure-1.4 {a log missing a figure fails} -body {
-    measure::log_figures [file join $cases ngspice_ac_missing.log] {f3db bw_mhz}
+    measure::log_figures [file join $scratch ngspice_ac_missing.log] {f3db bw_mhz}
 } -returnCodes error -match glob -result {figure 'bw_mhz' is missing from *}
 
 test measure-1.5 {bw_mhz = nan fails} -body {
-    measure::log_figures [file join $cases ngspice_ac_nan.log] bw_mhz
+    measure::log_figures [file join $scratch ngspice_ac_nan.log] bw_mhz
 } -returnCodes error -match glob -result {figure 'bw_mhz' in * is not a number: 'nan'}
 
 test measure-1.6 {bw_mhz = 1.2.3 fails} -body {
-    measure::log_figures [file join $cases ngspice_ac_garbled.log] bw_mhz
+    measure::log_figures [file join $scratch ngspice_ac_garbled.log] bw_mhz
 } -returnCodes error -match glob -result {figure 'bw_mhz' in * is not a number: '1.2.3'}
 
 test measure-1.7 {inf, an overflow and a hexadecimal value fail} -body {

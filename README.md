@@ -55,7 +55,7 @@ The pins of `bunta` are given in the next table.
 
 ## 3 Results
 
-The figures below come from the `signoff run signoff/bunta.toml` that `.ci/run` made on a clean clone of commit 4663db9, on the schematic, on 2026-12-23. Every figure is taken after the production trim, which each bench repeats at 27 C and 1.80 V before it restores the corner. The core is not drawn yet, so no figure comes from an extracted layout, and the model is not built.
+The figures below come from `signoff run signoff/bunta.toml` on the schematic, on 2026-12-23, as `.ci/run` made it on a clean clone of commit 4663db9. The saturation-margin and start-up device rows are the project's own checks, added in later work, and their figures come from the `signoff run` of that later work tree, which gave the same figures as commit 4663db9 for every other row. Every figure is taken after the production trim, which each bench repeats at 27 C and 1.80 V before it restores the corner. The core is not drawn yet, so no figure comes from an extracted layout, and the model is not built.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -69,6 +69,8 @@ The figures below come from the `signoff run signoff/bunta.toml` that `.ci/run` 
 | Supply current (mA) | ≤ 8 | 4.28 | | | | |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Output common mode error (%) | ±10 | −2.2 | +3.0 | −2.8 | −1.8 | +2.4 |
+| Smallest saturation margin of the four stacks (V) | ≥ 0.05 | 0.480 | 0.298 | 0.151 | 0.473 | 0.259 |
+| Start-up device current after settling (%) | ≤ 1 | < 1e-8 | < 1e-8 | < 1e-8 | < 1e-8 | < 1e-8 |
 | Magnitude code after trim | | 3 | 6 | 6 | 1 | 1 |
 | Slope code after trim | | 4 | 4 | 4 | 4 | 4 |
 
