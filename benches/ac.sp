@@ -1,8 +1,14 @@
 * BUNTA transimpedance and bandwidth after trim
 * ----------------------------------------------------------------------
-* ac.sp  transimpedance, bandwidth and stack headroom
+* ac.sp  transimpedance, bandwidth and output level
 * ----------------------------------------------------------------------
 
+* leaf cells, then the level that joins them
+.include spice/bunta_core.spice
+.include spice/bunta_follower.spice
+.include spice/bunta_cmfb.spice
+.include spice/bunta_bias.spice
+.include spice/bunta_tail.spice
 .include spice/bunta.spice
 .include benches/fixture.inc
 xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
@@ -16,8 +22,9 @@ iph inp sub dc 0 ac 1
 .control
 
 * ----------------------------------------------------------------------
-* Headroom at the trimmed operating point
+* Output level and offset with no light
 * ----------------------------------------------------------------------
+* Node voltages only, so the figures survive extraction of the core.
 
 * A failed analysis leaves the previous plot current, and a failed let or
 * meas leaves the vector as it was, so every figure starts as a sentinel.
@@ -29,32 +36,20 @@ if $plot_same = 0
   quit 1
 end
 
-* sentinels
-let sat_tail1 = 1e99
-let sat_sink = 1e99
-let sat_m2 = 1e99
-let sat_m7 = 1e99
-let v_tail1 = 1e99
 let v_ocm = 1e99
-
-* headroom figures
-let sat_tail1 = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[vds] - @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_sink = @m.xbunta.xfollower.xmsa.msky130_fd_pr__nfet_01v8[vds] - @m.xbunta.xfollower.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m2 = @m.xbunta.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbunta.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let sat_m7 = @m.xbunta.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbunta.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let v_tail1 = v(xbunta.tail1)
+let v_offset = 1e99
 let v_ocm = (v(outp) + v(outn))/2
-if abs(sat_tail1) + abs(sat_sink) + abs(sat_m2) + abs(sat_m7) + abs(v_tail1) + abs(v_ocm) > 1e98
-  echo "Error: a headroom figure could not be computed"
+let v_offset = v(outp) - v(outn)
+if abs(v_ocm) + abs(v_offset) > 1e98
+  echo "Error: the output level could not be computed"
   quit 1
 end
+let ocm_error = 100*(v_ocm/0.45 - 1)
+let offset_mv = 1e3*v_offset
 
-echo "sat_tail1_v = $&sat_tail1"
-echo "sat_sink_v = $&sat_sink"
-echo "sat_m2_v = $&sat_m2"
-echo "sat_m7_v = $&sat_m7"
-echo "tail1_v = $&v_tail1"
 echo "ocm_v = $&v_ocm"
+echo "ocm_error_pct = $&ocm_error"
+echo "offset_mv = $&offset_mv"
 
 * ----------------------------------------------------------------------
 * Differential transimpedance

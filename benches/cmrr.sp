@@ -3,6 +3,12 @@
 * cmrr.sp  substrate injection through both photodiodes at 10 MHz
 * ----------------------------------------------------------------------
 
+* leaf cells, then the level that joins them
+.include spice/bunta_core.spice
+.include spice/bunta_follower.spice
+.include spice/bunta_cmfb.spice
+.include spice/bunta_bias.spice
+.include spice/bunta_tail.spice
 .include spice/bunta.spice
 .include benches/fixture.inc
 xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta

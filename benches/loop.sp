@@ -3,6 +3,12 @@
 * loop.sp  Tian probes in both RF paths and at the CMFB output
 * ----------------------------------------------------------------------
 
+* leaf cells
+.include spice/bunta_core.spice
+.include spice/bunta_follower.spice
+.include spice/bunta_cmfb.spice
+.include spice/bunta_bias.spice
+.include spice/bunta_tail.spice
 .include benches/fixture.inc
 
 * ----------------------------------------------------------------------

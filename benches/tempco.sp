@@ -3,6 +3,12 @@
 * tempco.sp  bandwidth from -40 to 125 C and its slope at 50 C
 * ----------------------------------------------------------------------
 
+* leaf cells, then the level that joins them
+.include spice/bunta_core.spice
+.include spice/bunta_follower.spice
+.include spice/bunta_cmfb.spice
+.include spice/bunta_bias.spice
+.include spice/bunta_tail.spice
 .include spice/bunta.spice
 .include benches/fixture.inc
 xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
