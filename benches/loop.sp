@@ -22,12 +22,12 @@ xfollower d1p d1n g2p g2n nbias vdd 0                                 bunta_foll
 xcmfb     outp outn vocm ptail nbias vdd 0                            bunta_cmfb
 xbias     slope0 slope1 slope2 nsum nbias vocm vdd 0                  bunta_bias
 xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd 0                      bunta_tail
-cwire_inp  inp  0 50f
-cwire_inn  inn  0 50f
-cwire_d1p  d1p  0 20f
-cwire_d1n  d1n  0 20f
-cwire_outp outp 0 30f
-cwire_outn outn 0 30f
+cwire_inp  inp  0 {50f*core_wires}
+cwire_inn  inn  0 {50f*core_wires}
+cwire_d1p  d1p  0 {20f*core_wires}
+cwire_d1n  d1n  0 {20f*core_wires}
+cwire_outp outp 0 {30f*core_wires}
+cwire_outn outn 0 {30f*core_wires}
 
 * matched probes, gate side is the injection node
 vprobe_a inp fbp dc 0 ac 0
@@ -36,6 +36,11 @@ iprobe_a 0 inp dc 0 ac 0
 iprobe_b 0 inn dc 0 ac 0
 vprobe_c ptail_m7 ptail dc 0 ac 0
 iprobe_c 0 ptail_m7 dc 0 ac 0
+
+* tail devices for the trim, which probes xbunta.xtail by default
+.control
+set trim_tail = xtail
+.endc
 
 .include benches/slope_table.inc
 .include benches/trim.inc

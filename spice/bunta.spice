@@ -11,15 +11,17 @@ xbias     slope0 slope1 slope2 nsum nbias vocm vdd vss          bunta_bias
 xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd vss              bunta_tail
 
 * ----------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire loads of the core
 * ----------------------------------------------------------------------
-* Stand-ins for the routing of the long nets until the core is drawn.
+* Stand-ins for the core's routing of its long nets. The configuration
+* sets core_wires, 1 while the core is simulated from its schematic and
+* 0 once its extracted netlist carries the drawn wires.
 
-cwire_inp  inp  vss 50f
-cwire_inn  inn  vss 50f
-cwire_d1p  d1p  vss 20f
-cwire_d1n  d1n  vss 20f
-cwire_outp outp vss 30f
-cwire_outn outn vss 30f
+cwire_inp  inp  vss {50f*core_wires}
+cwire_inn  inn  vss {50f*core_wires}
+cwire_d1p  d1p  vss {20f*core_wires}
+cwire_d1n  d1n  vss {20f*core_wires}
+cwire_outp outp vss {30f*core_wires}
+cwire_outn outn vss {30f*core_wires}
 
 .ends bunta

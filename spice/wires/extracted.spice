@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------
+* extracted.spice  core wire loads from the extracted layout
+* ----------------------------------------------------------------------
+
+.param core_wires = 0

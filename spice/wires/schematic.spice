@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------
+* schematic.spice  core wire loads estimated, core from its schematic
+* ----------------------------------------------------------------------
+
+.param core_wires = 1
