@@ -32,8 +32,12 @@ BLOCK_BENCHES := block_bias block_tail block_core block_cmfb
 help:
 	@echo "make sim CORNER=tt|ss|ff [VDD=volts] [TEMP=celsius]   ac, noise, loop and step benches"
 	@echo "make blocks CORNER=tt|ss|ff                          block benches alone"
-	@echo "make trim DIE=tt|ss|ff                               production trim on a simulated die"
+	@echo "make trim DIE=tt|ss|ff|ss_lowpoly|ff_highpoly        production trim on a simulated die"
 	@echo "make slope-table                                     slope table from the tempco bench"
+	@echo "make draw                                            draw the core into build/gds, no sign-off"
+	@echo "make layout                                          draw the core, then DRC, LVS and its extracted row"
+	@echo "make pex CORNER=tt|ss|ff                             extract the core, then the post-layout benches"
+	@echo "make layout-png                                      render the drawn core into doc/layout_core.png"
 	@echo "make test                                            tcltest, then signoff run on every configuration"
 
 # ----------------------------------------------------------------------
@@ -83,7 +87,39 @@ test: tcltest signoff
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: draw
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+MAGIC       ?= magic
+MAGICRC     ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON      ?= $(PYTHON_EXE)
+CORE_CONFIG := signoff/bunta_core.toml
+PEX_BENCHES := ac noise loop cmrr
+
+.PHONY: draw layout pex layout-png
+
+# Magic prints a line for every placement, so its log goes to a file.
+draw: check-kit
+	@mkdir -p build/gds
+	@rm -f build/gds/bunta_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/gds/draw.log 2>&1 || \
+	  { tail -20 build/gds/draw.log >&2; exit 1; }
+	@test -s build/gds/bunta_core.gds || { echo "error: Magic wrote no GDS, see build/gds/draw.log" >&2; exit 1; }
+
+layout: draw
+	$(SIGNOFF) run $(CORE_CONFIG)
+
+pex: draw check-corner
+	$(SIGNOFF) extract $(CORE_CONFIG) bunta_core
+	@set -e; for bench in $(PEX_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(BASE); \
+	done
+
+layout-png: draw
+	$(PYTHON) layout/render.py build/gds/bunta_core.gds doc/layout_core.png
