@@ -13,15 +13,20 @@ xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd vss              bunta_tail
 * ----------------------------------------------------------------------
 * Estimated wire loads of the core
 * ----------------------------------------------------------------------
-* Stand-ins for the core's routing of its long nets. The configuration
-* sets core_wires, 1 while the core is simulated from its schematic and
-* 0 once its extracted netlist carries the drawn wires.
+* Stand-ins for the core's own routing, as extracted from the drawn core
+* and rounded. The configuration sets core_wires, 1 while the core is
+* simulated from its schematic and 0 once its extracted netlist carries
+* the drawn wires.
 
-cwire_inp  inp  vss {50f*core_wires}
-cwire_inn  inn  vss {50f*core_wires}
-cwire_d1p  d1p  vss {20f*core_wires}
-cwire_d1n  d1n  vss {20f*core_wires}
-cwire_outp outp vss {30f*core_wires}
-cwire_outn outn vss {30f*core_wires}
+cwire_inp   inp   vss {55f*core_wires}
+cwire_inn   inn   vss {55f*core_wires}
+cwire_d1p   d1p   vss {110f*core_wires}
+cwire_d1n   d1n   vss {110f*core_wires}
+cwire_g2p   g2p   vss {25f*core_wires}
+cwire_g2n   g2n   vss {25f*core_wires}
+cwire_tail1 tail1 vss {165f*core_wires}
+cwire_ptail ptail vss {30f*core_wires}
+cwire_outp  outp  vss {50f*core_wires}
+cwire_outn  outn  vss {50f*core_wires}
 
 .ends bunta
