@@ -5,8 +5,15 @@
 * the corner's own temperature and supply with the trimmed codes applied.
 * A failed op leaves the previous plot current, so each op is checked to
 * have made a plot of its own before its reading is used.
+* The tail devices are probed under xbunta.xtail unless the deck sets
+* trim_tail to the instance path of its own bunta_tail first.
 
 .control
+
+* tail instance
+if $?trim_tail = 0
+  set trim_tail = xbunta.xtail
+end
 
 * corner as given
 set plot_before = $curplot
@@ -38,8 +45,14 @@ let trim_r = -i(vibtest)*1e6
 set r0 = "$&trim_r"
 
 * magnitude code, nearest to 2.5 mA/32, at slope code 4
+* The two lowest and two highest readings are kept for the range check
+* below, in whatever order the codes give them.
 set trim_mag = 0
 set trim_err = 1e9
+set trim_low = 1e9
+set trim_low2 = 1e9
+set trim_high = -1e9
+set trim_high2 = -1e9
 set code = 0
 while $code < 8
   alterparam mag = $code
@@ -59,8 +72,39 @@ while $code < 8
     set trim_mag = $code
     set trim_err = "$&trim_e"
   end
+  if trim_r < $trim_low
+    set trim_low2 = $trim_low
+    set trim_low = "$&trim_r"
+  else
+    if trim_r < $trim_low2
+      set trim_low2 = "$&trim_r"
+    end
+  end
+  if trim_r > $trim_high
+    set trim_high2 = $trim_high
+    set trim_high = "$&trim_r"
+  else
+    if trim_r > $trim_high2
+      set trim_high2 = "$&trim_r"
+    end
+  end
   let trim_n = $code + 1
   set code = "$&trim_n"
+end
+
+* range check
+* A target inside the readings is always within half a step of the
+* nearest one. Beyond either end, the end step is the one that counts.
+let trim_beyond = 0
+if 78.125 > $trim_high
+  let trim_beyond = 78.125 - $trim_high - ($trim_high - $trim_high2)/2
+end
+if 78.125 < $trim_low
+  let trim_beyond = $trim_low - 78.125 - ($trim_low2 - $trim_low)/2
+end
+if trim_beyond > 0
+  echo "Error: no magnitude code brings ibtest within half a step of 78.125 uA, the readings run from $trim_low to $trim_high uA (R0 = $r0 uA)"
+  quit 1
 end
 
 * slope code, table row nearest R0
@@ -98,6 +142,19 @@ end
 let trim_r = -i(vibtest)*1e6
 set trim_reading = "$&trim_r"
 
+* tail current after the whole trim
+* Drain currents of the tail devices, so the 5 uA that the replica
+* cascode returns into tail1 is left out.
+let trim_i1 = 1e99
+let trim_i1 = 1e3*(@m.{$trim_tail}.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit2.msky130_fd_pr__nfet_01v8[id])
+if trim_i1 > 1e98
+  echo "Error: the tail current after the trim could not be computed"
+  quit 1
+end
+let trim_i1_error = 100*(trim_i1/2.5 - 1)
+set tail_trim = "$&trim_i1"
+set tail_error = "$&trim_i1_error"
+
 * back to the corner
 reset
 option temp = $tcorner
@@ -110,4 +167,6 @@ echo "run_vdd = $vcorner"
 echo "run_temp_c = $tcorner"
 echo "r0_ua = $r0"
 echo "trim_reading_ua = $trim_reading"
+echo "tail_trim_ma = $tail_trim"
+echo "tail_error_pct = $tail_error"
 .endc

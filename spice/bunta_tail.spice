@@ -7,10 +7,14 @@
 * ----------------------------------------------------------------------
 * Reference diode
 * ----------------------------------------------------------------------
-* One unit of the DAC carries 12.5 times the diode current, so
-* I1 = 12.5*Iref*(7 + m).
+* The DAC is a fixed part of 4 units and binary bits of 1, 2 and 4
+* units, so the codes run from 4 to 11 units. A unit is 32 fingers of
+* 2.5/0.5 um at about 20 times the diode current. A typical die trims to
+* code 2, and some code comes within half a step of 2.5 mA for any R0
+* from 47.6 to 156 uA, a span wide enough for the poly-crossing dies with
+* 3 sigma of mismatch and about 10 % to spare at each end.
 
-XMREF nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.5 nf=1 ad=0.9 as=0.9 pd=6.4 ps=6.4 $ wider than a unit/12.5, since it runs at twice the VDS of the tail
+XMREF nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.1 as=1.1 pd=8.6 ps=8.6 $ sets the unit to 0.4 mA at 20 uA, wide for its higher VDS
 
 * ----------------------------------------------------------------------
 * Code inverters and gate switches
@@ -36,18 +40,38 @@ XOFF2  gate2 magb2 vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.3 as=0.
 * Tail of the input pair
 * ----------------------------------------------------------------------
 
-XMFIXED tail1 nsum  vss vss sky130_fd_pr__nfet_01v8 w=210 l=0.5 nf=28 ad=31.5 as=31.5 pd=252 ps=252 $ 7 units, 1.75 mA
-XMBIT0  tail1 gate0 vss vss sky130_fd_pr__nfet_01v8 w=30  l=0.5 nf=4  ad=4.5  as=4.5  pd=36  ps=36  $ 1 unit, 0.25 mA
-XMBIT1  tail1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=60  l=0.5 nf=8  ad=9.0  as=9.0  pd=72  ps=72  $ 2 units
-XMBIT2  tail1 gate2 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=16 ad=18.0 as=18.0 pd=144 ps=144 $ 4 units
+XMFIXED tail1 nsum  vss vss sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=4 ad=1.5  as=1.5  pd=12  ps=12  m=32 mult=32 $ 4 units, 32 copies of XRFIXED
+XMBIT0  tail1 gate0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=6.1 ps=6.1 m=32 mult=32 $ 1 unit, 32 copies of XRBIT0
+XMBIT1  tail1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 nf=2 ad=0.75 as=0.75 pd=6   ps=6   m=32 mult=32 $ 2 units, 32 copies of XRBIT1
+XMBIT2  tail1 gate2 vss vss sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=4 ad=1.5  as=1.5  pd=12  ps=12  m=32 mult=32 $ 4 units, 32 copies of XRBIT2
 
 * ----------------------------------------------------------------------
 * Replica for the tester, 1/32 of the tail
 * ----------------------------------------------------------------------
+* Each tail device is 32 copies of its replica device, fingers of
+* 2.5/0.5 um throughout. The kit shifts the corner threshold with the
+* width of the whole instance, not of a finger, so the copies repeat
+* the replica instance and do not merge into one device of more fingers.
+* mult scales the mismatch draw to the area of the copies.
 
-XRFIXED ibtest nsum  vss vss sky130_fd_pr__nfet_01v8 w=6.56 l=0.5 nf=1 ad=1.9 as=1.9 pd=14.2 ps=14.2 $ 7/32 unit
-XRBIT0  ibtest gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.8  ps=2.8  $ 1/32 unit
-XRBIT1  ibtest gate1 vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6  ps=4.6  $ 2/32 unit
-XRBIT2  ibtest gate2 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.1 as=1.1 pd=8.4  ps=8.4  $ 4/32 unit
+XRFIXED rdrain nsum  vss vss sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=4 ad=1.5  as=1.5  pd=12  ps=12  $ 4 fingers, 1/32 of XMFIXED
+XRBIT0  rdrain gate0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=6.1 ps=6.1 $ 1 finger, 1/32 of XMBIT0
+XRBIT1  rdrain gate1 vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 nf=2 ad=0.75 as=0.75 pd=6   ps=6   $ 2 fingers, 1/32 of XMBIT1
+XRBIT2  rdrain gate2 vss vss sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=4 ad=1.5  as=1.5  pd=12  ps=12  $ 4 fingers, 1/32 of XMBIT2
+
+* ----------------------------------------------------------------------
+* Replica cascode
+* ----------------------------------------------------------------------
+* XRCASC holds rdrain near tail1 whatever the tester voltage, so the
+* replica sees the VDS of the tail. Its gate sits one VGS above tail1 on
+* XRLEVEL, which runs at the density that XRCASC has at a reading of
+* 120 uA, mid-way along the codes. XRLEVEL returns its 5 uA into tail1,
+* 0.2 % of the tail.
+
+XRCASC  ibtest  cgate   rdrain vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=6.1 ps=6.1 m=24 mult=24 $ 24 copies of XRLEVEL
+XRLEVEL cgate   cgate   tail1  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=6.1 ps=6.1 $ level shift of one VGS at 5 uA
+XRSINK  cmirror nsum    vss    vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.8 ps=2.8 $ a quarter of XMREF, 5 uA
+XRDIODE cmirror cmirror vdd    vdd sky130_fd_pr__pfet_01v8 w=4   l=2   nf=1 ad=1.2  as=1.2  pd=8.6 ps=8.6 $ long, so cgate keeps its VSD at 1.62 V
+XRFEED  cgate   cmirror vdd    vdd sky130_fd_pr__pfet_01v8 w=4   l=2   nf=1 ad=1.2  as=1.2  pd=8.6 ps=8.6 $ 1:1, feeds XRLEVEL
 
 .ends bunta_tail

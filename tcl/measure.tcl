@@ -7,7 +7,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export number text_figures log_figures bandwidth \
-        nearest_index magnitude_code slope_code table_code \
+        nearest_index magnitude_code magnitude_reach slope_code table_code \
         slope_table_code write_slope_table read_slope_table
 
     variable code_count    8
@@ -186,6 +186,27 @@ proc measure::check_code_count {values what} {
 proc measure::magnitude_code {readings target} {
     check_code_count $readings "readings"
     return [nearest_index $readings $target]
+}
+
+# A target between two readings is always within half a step of the
+# nearer one, so only a target beyond the lowest or highest reading can
+# be missed, and there the step between the two end readings counts.
+# The readings may come in either order.
+proc measure::magnitude_reach {readings target} {
+    check_code_count $readings "readings"
+    set values [numbers $readings "reading"]
+    set target [number $target "target"]
+
+    set sorted [lsort -real $values]
+    set low    [lindex $sorted 0]
+    set high   [lindex $sorted end]
+    set below  [expr {$low - ([lindex $sorted 1] - $low) / 2.0}]
+    set above  [expr {$high + ($high - [lindex $sorted end-1]) / 2.0}]
+    if {$target < $below || $target > $above} {
+        error [format "no magnitude code brings the reading within half a step of\
+            %.3f uA, the readings run from %.3f to %.3f uA" $target $low $high]
+    }
+    return [nearest_index $values $target]
 }
 
 proc measure::slope_code {slopes} {

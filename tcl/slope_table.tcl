@@ -49,25 +49,24 @@ proc slope_table::generate {logs path} {
 # ----------------------------------------------------------------------
 
 # Each signoff run empties its folder, so the log is copied aside
-# before the next corner starts.
+# before the next corner starts. The schematic configuration is used,
+# the netlist that make trim simulates, and signoff sim exits non-zero
+# when any tempco row misses, so the run is judged by its own new log.
 proc slope_table::simulate {corner folder} {
     variable root
-    set log [file join $root build signoff bunta.sim.tempco spec tempco $corner run.log]
+    set log [file join $root build signoff bunta_schematic.sim.tempco spec tempco $corner run.log]
     set kept [file join $folder $corner.log]
+    set output [file join $folder $corner.signoff]
 
     set start [clock seconds]
     set here [pwd]
     cd $root
-    set failed [catch {
-        exec signoff sim signoff/bunta.toml tempco --corner $corner >& [file join $folder $corner.signoff]
-    } message]
-    cd $here
-    if {$failed} {
-        error "signoff sim tempco --corner $corner failed ($message),\
-            see [file join $folder $corner.signoff]"
+    catch {
+        exec signoff sim signoff/bunta_schematic.toml tempco --corner $corner --samples 0 >& $output
     }
+    cd $here
     if {![file isfile $log] || [file mtime $log] < $start} {
-        error "tempco log '$log' is missing or older than this run"
+        error "tempco log '$log' is missing or older than this run, see $output"
     }
     file copy -force $log $kept
     return $kept

@@ -20,9 +20,11 @@ namespace eval trim {
     variable highest_ua      [expr {$target_ua * 4}]
 
     variable dies {
-        tt {process tt  res nom   cap nom   rescap res_typical__cap_typical}
-        ss {process ss  res high  cap high  rescap res_high__cap_high}
-        ff {process ff  res low   cap low   rescap res_low__cap_low}
+        tt          {process tt  res nom   cap nom   rescap res_typical__cap_typical}
+        ss          {process ss  res high  cap high  rescap res_high__cap_high}
+        ff          {process ff  res low   cap low   rescap res_low__cap_low}
+        ss_lowpoly  {process ss  res low   cap low   rescap res_low__cap_low}
+        ff_highpoly {process ff  res high  cap high  rescap res_high__cap_high}
     }
     variable cells {bunta_core bunta_follower bunta_cmfb bunta_bias bunta_tail}
 }
@@ -99,8 +101,14 @@ proc trim::deck {die magnitude slope} {
         ".temp $temperature" \
         ".param vdd=$supply" \
         ""]
+    # The die is the schematic netlist with the core's wires estimated, as
+    # the schematic configuration simulates it.
+    set paths {}
     foreach cell [concat $cells bunta] {
-        set path [file join $root spice $cell.spice]
+        lappend paths [file join $root spice $cell.spice]
+    }
+    lappend paths [file join $root spice wires schematic.spice]
+    foreach path $paths {
         if {![file isfile $path]} {
             error "circuit file '$path' is missing"
         }
@@ -219,7 +227,9 @@ proc trim::trim {reader table} {
     for {set code 0} {$code < 8} {incr code} {
         lappend readings [{*}$reader $code $reset_slope]
     }
-    set magnitude [measure::magnitude_code $readings $target_ua]
+    if {[catch {measure::magnitude_reach $readings $target_ua} magnitude]} {
+        error [format "%s (R0 = %.3f uA), so the die is refused" $magnitude $r0]
+    }
     set slope [measure::table_code $table $r0]
 
     return [dict create \
@@ -231,7 +241,7 @@ proc trim::trim {reader table} {
 }
 
 proc trim::usage {} {
-    return "usage: tclsh tcl/trim.tcl DIE ?-table FILE? (DIE is tt, ss or ff)"
+    return "usage: tclsh tcl/trim.tcl DIE ?-table FILE? (DIE is tt, ss, ff, ss_lowpoly or ff_highpoly)"
 }
 
 proc trim::main {arguments} {
@@ -256,7 +266,9 @@ proc trim::main {arguments} {
     set table [measure::read_slope_table $table_path]
     set folder [file join $root build trim $die]
     prepare_folder $folder
-    set result [trim [list trim::reading $die $folder] $table]
+    if {[catch {trim [list trim::reading $die $folder] $table} result options]} {
+        return -options $options "die $die: $result"
+    }
 
     foreach value [dict get $result readings] code {0 1 2 3 4 5 6 7} {
         puts [format "reading_ua_mag%d = %.4f" $code $value]

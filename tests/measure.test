@@ -293,6 +293,42 @@ test measure-3.13 {table lookup, an exact tie goes to the lower R0} -body {
     measure::table_code {{70.0 5} {80.0 4}} 75.0
 } -result 5
 
+# The rising readings end at 103.6 uA and start at 51.8 uA, in steps of
+# 7.4 uA, so a target is reached from 48.1 to 107.3 uA.
+test measure-3.14 {reach, a target inside the readings gets the nearest code, either order} -body {
+    list [measure::magnitude_reach $rising 78.125] [measure::magnitude_reach $falling 78.125] \
+        [measure::magnitude_reach $rising 103.0] [measure::magnitude_reach $falling 52.0]
+} -result {4 3 7 7}
+
+test measure-3.15 {reach, a target within half a step beyond either end gets the end code} -body {
+    list [measure::magnitude_reach $rising 107.2] [measure::magnitude_reach $rising 48.2] \
+        [measure::magnitude_reach $falling 107.2] [measure::magnitude_reach $falling 48.2]
+} -result {7 0 0 7}
+
+test measure-3.16 {reach, a target more than half a step above the top fails, either order} -body {
+    list [catch {measure::magnitude_reach $rising 107.4} rising_message] $rising_message \
+        [catch {measure::magnitude_reach $falling 107.4} falling_message] $falling_message
+} -result {1 {no magnitude code brings the reading within half a step of 107.400 uA,\
+    the readings run from 51.800 to 103.600 uA} 1 {no magnitude code brings the reading\
+    within half a step of 107.400 uA, the readings run from 51.800 to 103.600 uA}}
+
+test measure-3.17 {reach, a target more than half a step below the bottom fails, either order} -body {
+    list [catch {measure::magnitude_reach $rising 48.0}] [catch {measure::magnitude_reach $falling 48.0}]
+} -result {1 1}
+
+test measure-3.18 {reach, end steps are taken from the readings, not from a fixed ratio} -body {
+    set uneven {60 62 70 78 86 94 102 130}
+    list [measure::magnitude_reach $uneven 143.0] [catch {measure::magnitude_reach $uneven 145.0}] \
+        [measure::magnitude_reach [lreverse $uneven] 59.2] \
+        [catch {measure::magnitude_reach [lreverse $uneven] 58.9}]
+} -result {7 1 7 1}
+
+test measure-3.19 {reach needs eight numeric readings and a numeric target} -body {
+    list [catch {measure::magnitude_reach {70 80 90} 78.125}] \
+        [catch {measure::magnitude_reach {51.8 59.2 66.6 1e 81.4 88.8 96.2 103.6} 78.125}] \
+        [catch {measure::magnitude_reach $rising {}}]
+} -result {1 1 1}
+
 # ----------------------------------------------------------------------
 # Generator rule
 # ----------------------------------------------------------------------

@@ -56,11 +56,11 @@ set kit_parameters [list \
 
 test trim-1.1 {an unknown die nokit stops with a message} -body {
     run_tester nokit
-} -result {1 {trim: unknown die 'nokit', choose one of tt, ss, ff}}
+} -result {1 {trim: unknown die 'nokit', choose one of tt, ss, ff, ss_lowpoly, ff_highpoly}}
 
 test trim-1.2 {an unknown die xx stops with a message} -body {
     run_tester xx
-} -result {1 {trim: unknown die 'xx', choose one of tt, ss, ff}}
+} -result {1 {trim: unknown die 'xx', choose one of tt, ss, ff, ss_lowpoly, ff_highpoly}}
 
 test trim-1.3 {no die or a stray option stops with the usage} -body {
     list [run_tester {}] [run_tester {tt -tables x.inc}]
@@ -75,9 +75,12 @@ test trim-1.4 {a missing slope table stops the trim before any simulation} -body
 # ----------------------------------------------------------------------
 
 test trim-2.1 {every die header starts with the kit's parameters} -body {
-    list [lrange [split [trim::header tt] \n] 0 4] [lrange [split [trim::header ss] \n] 0 4] \
-        [lrange [split [trim::header ff] \n] 0 4]
-} -result [list $kit_parameters $kit_parameters $kit_parameters]
+    set starts {}
+    foreach die {tt ss ff ss_lowpoly ff_highpoly} {
+        lappend starts [lrange [split [trim::header $die] \n] 0 4]
+    }
+    set starts
+} -result [lrepeat 5 $kit_parameters]
 
 test trim-2.2 {tt die header, typical devices with nominal poly and MIM} -body {
     header_files tt
@@ -109,6 +112,26 @@ test trim-2.4 {ff die header, fast devices with low poly and MIM} -body {
     continuous/models_capacitors.spice corners/ff.spice
     corners/ff/specialized_cells.spice rescap/res_low__cap_low.spice
     rescap/res_low__cap_low__lin.spice}
+
+test trim-2.8 {ss_lowpoly die header, slow devices with low poly and MIM} -body {
+    header_files ss_lowpoly
+} -match list -result {continuous/parameters_fet_ss.spice continuous/parameters_res_low.spice
+    continuous/parameters_cap_low.spice continuous/models_global.spice
+    continuous/models_fet.spice continuous/models_bjt.spice
+    continuous/models_diodes.spice continuous/models_resistors.spice
+    continuous/models_capacitors.spice corners/ss.spice
+    corners/ss/specialized_cells.spice rescap/res_low__cap_low.spice
+    rescap/res_low__cap_low__lin.spice}
+
+test trim-2.9 {ff_highpoly die header, fast devices with high poly and MIM} -body {
+    header_files ff_highpoly
+} -match list -result {continuous/parameters_fet_ff.spice continuous/parameters_res_high.spice
+    continuous/parameters_cap_high.spice continuous/models_global.spice
+    continuous/models_fet.spice continuous/models_bjt.spice
+    continuous/models_diodes.spice continuous/models_resistors.spice
+    continuous/models_capacitors.spice corners/ff.spice
+    corners/ff/specialized_cells.spice rescap/res_high__cap_high.spice
+    rescap/res_high__cap_high__lin.spice}
 
 test trim-2.5 {code pins carry the code bits, bit 0 on pin 0} -setup {
     set saved $trim::root
@@ -189,16 +212,61 @@ test trim-3.3 {readings that fall with the code pick the nearest code} -setup {
     list [dict get $result r0_ua] [dict get $result mag_code] [dict get $result slope_code]
 } -result {81.4 3 4}
 
+# Refusals stop after R0 and the eight readings, before the final one.
+# Readings of scale 54.5 end at 76.3 uA with a last step of 5.45 uA, so
+# 78.125 uA lies 1.825 uA beyond, inside half a step. Scale 53.0 ends at
+# 74.2 uA and leaves 3.925 uA against a half step of 2.65 uA. At the low
+# end, scale 119.0 starts 5.175 uA above the target with a half step of
+# 5.95 uA, and scale 121.5 starts 6.925 uA above with 6.075 uA.
+proc refusal {body} {
+    set ::calls {}
+    list [catch {trim::trim $body $::table} message] [llength $::calls] $message
+}
+
+test trim-3.4 {a die reading high at every code is refused, codes rising or falling} -body {
+    list [refusal {synthetic_reading 150.0 0.0}] [refusal {falling_reading 150.0}]
+} -match glob -result {{1 9 {no magnitude code brings the reading within half a step of 78.125 uA,\
+    the readings run from 105.000 to 210.000 uA (R0 = 150.000 uA), so the die is refused}}\
+    {1 9 {no magnitude code brings the reading within half a step of 78.125 uA,\
+    the readings run from 105.000 to 210.000 uA (R0 = 165.000 uA), so the die is refused}}}
+
+test trim-3.5 {a die reading low at every code is refused, codes rising or falling} -body {
+    list [refusal {synthetic_reading 40.0 0.0}] [refusal {falling_reading 40.0}]
+} -match glob -result {{1 9 {*from 28.000 to 56.000 uA (R0 = 40.000 uA), so the die is refused}}\
+    {1 9 {*from 28.000 to 56.000 uA (R0 = 44.000 uA), so the die is refused}}}
+
+test trim-3.6 {a target just inside half a step beyond the top reading gets the end code} -setup {
+    set calls {}
+} -body {
+    list [dict get [trim::trim {synthetic_reading 54.5 0.0} $table] mag_code] \
+        [dict get [trim::trim {falling_reading 54.5} $table] mag_code]
+} -result {7 0}
+
+test trim-3.7 {a target just beyond half a step past the top reading is refused} -body {
+    list [lrange [refusal {synthetic_reading 53.0 0.0}] 0 1] [lrange [refusal {falling_reading 53.0}] 0 1]
+} -result {{1 9} {1 9}}
+
+test trim-3.8 {a target just inside half a step below the bottom reading gets the end code} -setup {
+    set calls {}
+} -body {
+    list [dict get [trim::trim {synthetic_reading 119.0 0.0} $table] mag_code] \
+        [dict get [trim::trim {falling_reading 119.0} $table] mag_code]
+} -result {0 7}
+
+test trim-3.9 {a target just beyond half a step below the bottom reading is refused} -body {
+    list [lrange [refusal {synthetic_reading 121.5 0.0}] 0 1] [lrange [refusal {falling_reading 121.5}] 0 1]
+} -result {{1 9} {1 9}}
+
 # ----------------------------------------------------------------------
 # Known-answer runs through ngspice
 # ----------------------------------------------------------------------
 
-# The stand-in die in tests/cases/stub_die sinks 7.4 uA x (7 + mag) at
+# The stand-in die in tests/cases/stub_die sinks 12.5 uA x (4 + mag) at
 # slope code 4, with 3 % per slope step.
 proc stub_die {name sink} {
     set folder [file join $::scratch $name]
     file mkdir [file join $folder spice]
-    foreach path [glob [file join $::cases stub_die spice *.spice]] {
+    foreach path [glob [file join $::cases stub_die spice *]] {
         file copy $path [file join $folder spice]
     }
     if {$sink ne ""} {
@@ -206,7 +274,7 @@ proc stub_die {name sink} {
         set channel [open $path r]
         set text [read $channel]
         close $channel
-        regsub {bsink ibtest vss i = 7.4e-6} $text "bsink ibtest vss i = $sink" text
+        regsub {bsink ibtest vss i = 12.5e-6} $text "bsink ibtest vss i = $sink" text
         write_text $path $text
     }
     return $folder
@@ -224,18 +292,18 @@ test trim-4.1 {stand-in die through ngspice gives its known codes and readings} 
         [file exists [file join $folder .spiceinit]]
 } -cleanup {
     set trim::root $saved
-} -result {74.000 4 5 83.842 1}
+} -result {87.500 2 3 72.750 1}
 
 test trim-4.2 {a die whose replica sources current stops the trim} -setup {
     set saved $trim::root
-    set trim::root [stub_die reversed -7.4e-6]
+    set trim::root [stub_die reversed -12.5e-6]
     set folder [file join $scratch run_reversed]
     trim::prepare_folder $folder
 } -body {
     trim::trim [list trim::reading tt $folder] $table
 } -cleanup {
     set trim::root $saved
-} -returnCodes error -match glob -result {ibtest reads -74.000 uA at magnitude code 3, slope code 4, outside 19.53 to 312.50 uA}
+} -returnCodes error -match glob -result {ibtest reads -87.500 uA at magnitude code 3, slope code 4, outside 19.53 to 312.50 uA}
 
 test trim-4.3 {a die whose bias is dead stops the trim} -setup {
     set saved $trim::root
@@ -250,7 +318,7 @@ test trim-4.3 {a die whose bias is dead stops the trim} -setup {
 
 test trim-4.4 {an ngspice error stops the trim} -setup {
     set saved $trim::root
-    set trim::root [stub_die broken {7.4e-6 * v(no_such_node, }]
+    set trim::root [stub_die broken {12.5e-6 * v(no_such_node, }]
     set folder [file join $scratch run_broken]
     trim::prepare_folder $folder
 } -body {
@@ -258,6 +326,99 @@ test trim-4.4 {an ngspice error stops the trim} -setup {
 } -cleanup {
     set trim::root $saved
 } -returnCodes error -match regexp -result {^ngspice (failed|reported) }
+
+test trim-4.5 {a stand-in die above the span through ngspice is refused after the sweep} -setup {
+    set saved $trim::root
+    set trim::root [stub_die strong 25e-6]
+    set folder [file join $scratch run_strong]
+    trim::prepare_folder $folder
+} -body {
+    trim::trim [list trim::reading tt $folder] $table
+} -cleanup {
+    set trim::root $saved
+} -returnCodes error -result {no magnitude code brings the reading within half a step of 78.125 uA,\
+    the readings run from 100.000 to 275.000 uA (R0 = 175.000 uA), so the die is refused}
+
+test trim-4.6 {a stand-in die below the span through ngspice is refused after the sweep} -setup {
+    set saved $trim::root
+    set trim::root [stub_die weak 5e-6]
+    set folder [file join $scratch run_weak]
+    trim::prepare_folder $folder
+} -body {
+    trim::trim [list trim::reading tt $folder] $table
+} -cleanup {
+    set trim::root $saved
+} -returnCodes error -result {no magnitude code brings the reading within half a step of 78.125 uA,\
+    the readings run from 20.000 to 55.000 uA (R0 = 35.000 uA), so the die is refused}
+
+test trim-4.7 {make trim on a refused die names the die} -setup {
+    set saved $trim::root
+    set trim::root [stub_die named 25e-6]
+    set table_path [file join $scratch named_table.inc]
+    measure::write_slope_table $table_path $table
+} -body {
+    trim::main [list ss_lowpoly -table $table_path]
+} -cleanup {
+    set trim::root $saved
+} -returnCodes error -match glob -result {die ss_lowpoly: no magnitude code brings the reading *, so the die is refused}
+
+# ngspice output is replaced here by a log written by the test, so the
+# reading is parsed from a known text.
+proc canned_log {text} {
+    set ::canned_text $text
+    rename trim::simulate trim::simulate_saved
+    proc trim::simulate {folder name deck} {
+        set path [file join $folder $name.log]
+        set channel [open $path w]
+        puts -nonewline $channel $::canned_text
+        close $channel
+        return $path
+    }
+}
+
+proc restore_simulate {} {
+    rename trim::simulate {}
+    rename trim::simulate_saved trim::simulate
+}
+
+test trim-4.8 {a garbled reading in the ngspice result fails} -setup {
+    set saved $trim::root
+    set trim::root [file join $cases stub_die]
+    set folder [file join $scratch run_garbled]
+    file mkdir $folder
+    canned_log "Circuit: bunta trim reading\nreading_ua = 7.81.25\n"
+} -body {
+    trim::reading tt $folder 3 4
+} -cleanup {
+    restore_simulate
+    set trim::root $saved
+} -returnCodes error -match glob -result {figure 'reading_ua' in '*' is not a number: '7.81.25'}
+
+test trim-4.9 {an ngspice result without the reading fails} -setup {
+    set saved $trim::root
+    set trim::root [file join $cases stub_die]
+    set folder [file join $scratch run_missing]
+    file mkdir $folder
+    canned_log "Circuit: bunta trim reading\nNo. of Data Rows : 1\n"
+} -body {
+    trim::reading tt $folder 3 4
+} -cleanup {
+    restore_simulate
+    set trim::root $saved
+} -returnCodes error -match glob -result {figure 'reading_ua' is missing from '*'}
+
+test trim-4.10 {an empty ngspice result fails} -setup {
+    set saved $trim::root
+    set trim::root [file join $cases stub_die]
+    set folder [file join $scratch run_empty]
+    file mkdir $folder
+    canned_log ""
+} -body {
+    trim::reading tt $folder 3 4
+} -cleanup {
+    restore_simulate
+    set trim::root $saved
+} -returnCodes error -match glob -result {ngspice log '*' is empty}
 
 # ----------------------------------------------------------------------
 # Tester against the in-deck trim
@@ -275,33 +436,75 @@ proc last_lines {path count} {
     return [join [lrange $lines end-[expr {$count - 1}] end] \n]
 }
 
-test trim-5.1 {the in-deck trim and make trim DIE=tt give the same codes at tt} -body {
-    if {[catch {exec [info nameofexecutable] $script tt 2>@1} tester]} {
-        error "tclsh tcl/trim.tcl tt failed, so the in-deck trim is not compared\n$tester"
-    }
-    set tester_codes [dict values [measure::text_figures $tester {mag_code slope_code} "trim.tcl tt"]]
+# The tester runs once for each die. The trim is at 27 C and 1.80 V, so
+# ss_hot and ss_cold read the same die. The schematic configuration holds
+# the crossing corners, and only this file simulates into its ac folder
+# ahead of the sign-off runs.
+set tester_codes [dict create]
 
+proc tester_codes {die} {
+    if {![dict exists $::tester_codes $die]} {
+        if {[catch {exec [info nameofexecutable] $::script $die 2>@1} output]} {
+            error "tclsh tcl/trim.tcl $die failed, so the in-deck trim is not compared\n$output"
+        }
+        dict set ::tester_codes $die \
+            [dict values [measure::text_figures $output {mag_code slope_code} "trim.tcl $die"]]
+    }
+    return [dict get $::tester_codes $die]
+}
+
+# signoff sim also exits non-zero when a row of the ac bench misses at
+# that corner, which says nothing of the trim. So the run is judged by
+# its own log, which must be new and hold both codes.
+proc deck_codes {corner} {
     set start [clock seconds]
+    set output [file join $::scratch ac_$corner.signoff]
     set here [pwd]
-    cd $root
-    set failed [catch {
-        exec signoff sim signoff/bunta.toml ac --corner tt >& [file join $scratch ac.signoff]
-    } message]
+    cd $::root
+    catch {exec signoff sim signoff/bunta_schematic.toml ac --corner $corner --samples 0 >& $output}
     cd $here
-    if {$failed} {
-        error "signoff sim ac --corner tt failed ($message), so the in-deck trim is not\
-            compared\n[last_lines [file join $scratch ac.signoff] 20]"
-    }
-    set log [file join $root build signoff bunta.sim.ac spec ac tt run.log]
+    set log [file join $::root build signoff bunta_schematic.sim.ac spec ac $corner run.log]
     if {![file isfile $log] || [file mtime $log] < $start} {
-        error "ac log '$log' is missing or older than this run"
+        error "ac log '$log' is missing or older than this run, so the in-deck trim is not\
+            compared\n[last_lines $output 20]"
     }
-    set deck_codes [dict values [measure::log_figures $log {mag_code slope_code}]]
+    if {[catch {measure::log_figures $log {mag_code slope_code}} codes]} {
+        error "$codes, so the in-deck trim is not compared\n[last_lines $output 20]"
+    }
+    return [dict values $codes]
+}
 
-    if {$tester_codes ne $deck_codes} {
-        error "trim.tcl gives mag_code and slope_code $tester_codes, the ac deck $deck_codes"
+proc compare_codes {die corner} {
+    set tester [tester_codes $die]
+    set deck [deck_codes $corner]
+    if {$tester ne $deck} {
+        error "trim.tcl $die gives mag_code and slope_code $tester, the ac deck at $corner $deck"
     }
-    set tester_codes
+    return $tester
+}
+
+test trim-5.1 {the in-deck trim and make trim DIE=tt give the same codes at tt} -body {
+    compare_codes tt tt
+} -match regexp -result {^[0-7]\.0 [0-7]\.0$}
+
+test trim-5.2 {the in-deck trim and make trim DIE=ss give the same codes at ss_hot} -body {
+    compare_codes ss ss_hot
+} -match regexp -result {^[0-7]\.0 [0-7]\.0$}
+
+test trim-5.3 {the in-deck trim and make trim DIE=ss give the same codes at ss_cold} -body {
+    compare_codes ss ss_cold
+} -match regexp -result {^[0-7]\.0 [0-7]\.0$}
+
+test trim-5.4 {the in-deck trim and make trim DIE=ff give the same codes at ff_hot} -body {
+    compare_codes ff ff_hot
+} -match regexp -result {^[0-7]\.0 [0-7]\.0$}
+
+test trim-5.5 {the in-deck trim and make trim DIE=ss_lowpoly give the same codes at ss_lowpoly_1v62_hot} -body {
+    compare_codes ss_lowpoly ss_lowpoly_1v62_hot
+} -match regexp -result {^[0-7]\.0 [0-7]\.0$}
+
+test trim-5.6 {the in-deck trim and make trim DIE=ff_highpoly give the same codes at ff_highpoly_1v62_hot} -body {
+    compare_codes ff_highpoly ff_highpoly_1v62_hot
 } -match regexp -result {^[0-7]\.0 [0-7]\.0$}
 
 file delete -force $scratch
