@@ -16,12 +16,19 @@ xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
 * no light
 iph inp sub dc 0
 
-* running state of both bias cells, from an op at tt
-.nodeset v(xbunta.xbias.ng) = 0.98
-.nodeset v(xbunta.xbias.pg) = {vdd - 0.79}
-.nodeset v(xbunta.xbias.gv) = {vdd - 0.54}
-.nodeset v(xbunta.xbias.nd) = 0.73
-.nodeset v(xbunta.xbias.nv) = 0.53
+* running state of both bias cells and the reference, from an op at tt
+.nodeset v(xbunta.xbias.ng)   = 0.84
+.nodeset v(xbunta.xbias.pg)   = {vdd - 0.80}
+.nodeset v(xbunta.xbias.gv)   = {vdd - 0.56}
+.nodeset v(xbunta.xbias.nd)   = 0.87
+.nodeset v(xbunta.xbias.nv)   = 0.51
+.nodeset v(xbunta.xbias.refp) = {vdd - 0.82}
+.nodeset v(xbunta.xbias.refm) = {vdd - 0.81}
+.nodeset v(xbunta.xbias.qa)   = 0.69
+.nodeset v(xbunta.xbias.qb)   = 0.69
+.nodeset v(xbunta.xbias.reft) = 0.25
+.nodeset v(xbunta.xbias.refn) = 0.70
+.nodeset v(xbunta.vocm)       = 0.45
 
 .include benches/slope_table.inc
 .include benches/trim.inc
@@ -45,28 +52,33 @@ end
 let reference_tail = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
 let reference_cgm  = abs(@m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
 let reference_vgs  = abs(@m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
+let reference_ref  = abs(@m.xbunta.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
 let reference_ocm  = (v(outp) + v(outn))/2
 let start_cgm_op   = abs(@m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id])
 let start_vgs_op   = abs(@m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id])
+let start_ref_op   = abs(@m.xbunta.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id])
 
-if reference_tail < 1m or reference_cgm < 5u or reference_vgs < 5u
-  echo "Error: the operating point did not find both bias cells running"
+if reference_tail < 1m or reference_cgm < 5u or reference_vgs < 5u or reference_ref < 1u
+  echo "Error: the operating point did not find both bias cells and the reference running"
   quit 1
 end
 
 set reference_tail = "$&reference_tail"
 set reference_cgm  = "$&reference_cgm"
 set reference_vgs  = "$&reference_vgs"
+set reference_ref  = "$&reference_ref"
 set reference_ocm  = "$&reference_ocm"
 
 let tail_ma       = reference_tail*1e3
 let cgm_ua        = reference_cgm*1e6
 let vgs_ua        = reference_vgs*1e6
+let ref_ua        = reference_ref*1e6
 let ocm_error_pct = 100*(reference_ocm/0.45 - 1)
-let start_op_pct  = 100*max(start_cgm_op/reference_cgm, start_vgs_op/reference_vgs)
+let start_op_pct  = 100*max(max(start_cgm_op/reference_cgm, start_vgs_op/reference_vgs), start_ref_op/reference_ref)
 echo "reference_tail_ma = $&tail_ma"
 echo "reference_cgm_ua = $&cgm_ua"
 echo "reference_vgs_ua = $&vgs_ua"
+echo "reference_ref_ua = $&ref_ua"
 echo "ocm_v = $&reference_ocm"
 echo "ocm_error_pct = $&ocm_error_pct"
 echo "start_op_pct = $&start_op_pct"
@@ -84,11 +96,13 @@ save @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xtail.xmbit0
 save @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
 save @m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id]
+save @m.xbunta.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbunta.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id]
 
 alter vsupply dc = 0
 set settle_worst    = 0
 set start_cgm_worst = 0
 set start_vgs_worst = 0
+set start_ref_worst = 0
 
 foreach run 1 2
   if $run = 1
@@ -122,19 +136,21 @@ foreach run 1 2
   let trace_tail = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
   let trace_cgm  = abs(@m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
   let trace_vgs  = abs(@m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
+  let trace_ref  = abs(@m.xbunta.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
   let trace_ocm  = (v(outp) + v(outn))/2
 
   * settled values
   let target_tail = $reference_tail
   let target_cgm  = $reference_cgm
   let target_vgs  = $reference_vgs
+  let target_ref  = $reference_ref
   let target_ocm  = $reference_ocm
 
   * Settling counts from the end of the ramp, and a quantity still
   * outside its band at the last point is given the whole run length.
   let index = vector(points)
   let settle_run = 0
-  foreach quantity tail cgm vgs ocm
+  foreach quantity tail cgm vgs ref ocm
     let trace    = trace_$quantity
     let target   = target_$quantity
     let outside  = abs(trace - target) gt 0.02*abs(target)
@@ -157,12 +173,16 @@ foreach run 1 2
   * start-up devices after settling
   let cgm_final     = trace_cgm[points - 1]
   let vgs_final     = trace_vgs[points - 1]
+  let ref_final     = trace_ref[points - 1]
   let start_cgm_end = abs(@m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id][points - 1])
   let start_vgs_end = abs(@m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id][points - 1])
+  let start_ref_end = abs(@m.xbunta.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id][points - 1])
   let cgm_final_ua  = cgm_final*1e6
   let vgs_final_ua  = vgs_final*1e6
+  let ref_final_ua  = ref_final*1e6
   let start_cgm_pct = 100*start_cgm_end/max(cgm_final, 1e-12)
   let start_vgs_pct = 100*start_vgs_end/max(vgs_final, 1e-12)
+  let start_ref_pct = 100*start_ref_end/max(ref_final, 1e-12)
 
   * A cell left below half its current is off, and its start-up share
   * is then given as 100 %, since the ratio of two leakages means nothing.
@@ -172,15 +192,23 @@ foreach run 1 2
   if vgs_final < 0.5*target_vgs
     let start_vgs_pct = 100
   end
+  if ref_final < 0.5*target_ref
+    let start_ref_pct = 100
+  end
   echo "cgm_final_{$ramp}_ua = $&cgm_final_ua"
   echo "vgs_final_{$ramp}_ua = $&vgs_final_ua"
+  echo "ref_final_{$ramp}_ua = $&ref_final_ua"
   echo "start_cgm_{$ramp}_pct = $&start_cgm_pct"
   echo "start_vgs_{$ramp}_pct = $&start_vgs_pct"
+  echo "start_ref_{$ramp}_pct = $&start_ref_pct"
   if start_cgm_pct > $start_cgm_worst
     set start_cgm_worst = "$&start_cgm_pct"
   end
   if start_vgs_pct > $start_vgs_worst
     set start_vgs_worst = "$&start_vgs_pct"
+  end
+  if start_ref_pct > $start_ref_worst
+    set start_ref_worst = "$&start_ref_pct"
   end
 end
 
@@ -191,10 +219,14 @@ end
 echo "settle_us = $settle_worst"
 echo "start_cgm_pct = $start_cgm_worst"
 echo "start_vgs_pct = $start_vgs_worst"
-if $start_cgm_worst > $start_vgs_worst
-  echo "start_device_pct = $start_cgm_worst"
-else
-  echo "start_device_pct = $start_vgs_worst"
+echo "start_ref_pct = $start_ref_worst"
+set start_device_worst = $start_cgm_worst
+if $start_vgs_worst > $start_device_worst
+  set start_device_worst = $start_vgs_worst
 end
+if $start_ref_worst > $start_device_worst
+  set start_device_worst = $start_ref_worst
+end
+echo "start_device_pct = $start_device_worst"
 .endc
 .end

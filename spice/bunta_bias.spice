@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* bunta_bias.spice  tail reference with trimmed temperature slope
+* bunta_bias.spice  tail reference with trimmed slope, and VOCM bandgap
 * ----------------------------------------------------------------------
 
 .subckt bunta_bias slope0 slope1 slope2 nsum nbias vocm vdd vss
@@ -10,11 +10,11 @@
 * Beta multiplier in strong inversion. Icgm = 2/(kn*(W/L)*R^2)*(1-1/sqrt(K))^2
 * rises with temperature because kn falls faster than R rises.
 
-XMN1   ng  ng  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ diode, Vov near 0.4 V for a mobility-led slope
-XMN2   pg  ng  rs  vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ K = 4
-XRCGM  rs  vss vss sky130_fd_pr__res_high_po w=1 l=27 $ sets Icgm to 20 uA
-XMP1   ng  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ 1:1 mirror
-XMP2   pg  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ diode
+XMN1   ng  ng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.2 as=1.2 pd=9.2 ps=9.2 $ diode in strong inversion for a mobility-led slope, kept at l=2 since a longer channel steepens the slope
+XMN2   pg  ng  rs  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ K = 4
+XRCGM  rs  vss vss sky130_fd_pr__res_high_po w=2 l=37.2 $ sets Icgm to 20 uA
+XMP1   ng  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ 1:1 mirror, long since the low-Vt pMOS matches worst
+XMP2   pg  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ diode
 
 * start-up
 * While ng sits at zero, xsense_cgm is off and the weak pull-up holds sx_cgm
@@ -31,11 +31,11 @@ XSTART_CGM pg  sx_cgm ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.
 * used because the low-Vt pMOS VSG falls about -0.3 %/K, three times the
 * slope of the nMOS VGS in this kit.
 
-XRVGS  vdd gv  vss sky130_fd_pr__res_high_po w=1 l=82 $ sets Ivgs to 20 uA
-XMPA   nd  gv  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.6 as=9.6 pd=80 ps=80 $ VSG reference, weak inversion for a steep slope
-XMPF   nv  nd  gv  gv  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.4 as=2.4 pd=20 ps=20 $ follower in its own well, so body effect leaves it headroom at ss_cold
-XMND   nv  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ diode, low Vt and wide for headroom at ss_cold
-XMNM   nd  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ 1:1 into XMPA
+XRVGS  vdd gv  vss sky130_fd_pr__res_high_po w=1 l=83.8 $ sets Ivgs to 20 uA
+XMPA   nd  gv  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 ad=19.2 as=19.2 pd=160 ps=160 $ VSG reference, weak inversion for a steep slope
+XMPF   nv  nd  gv  gv  sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=32 ad=19.2 as=19.2 pd=160 ps=160 $ follower in its own well, so body effect leaves it headroom at ss_cold, wide so that nd keeps XMNM saturated at -40 C
+XMND   nv  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=9.6 as=9.6 pd=80 ps=80 $ diode, low Vt and wide for headroom at ss_cold
+XMNM   nd  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=9.6 as=9.6 pd=80 ps=80 $ 1:1 into XMPA
 XCVGS  nd  vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the cell loop
 
 * start-up
@@ -47,7 +47,7 @@ XSTART_VGS nd  sx_vgs nv vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.
 * Plain constant-gm output for followers and CMFB
 * ----------------------------------------------------------------------
 
-XMPB   nbias pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ Icgm
+XMPB   nbias pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ Icgm
 XMNB   nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ 20 uA diode, mirrored by the sinks
 
 * ----------------------------------------------------------------------
@@ -55,13 +55,16 @@ XMNB   nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd
 * ----------------------------------------------------------------------
 * Iref = Ivgs + (s/4)*(Icgm - Ivgs). Each unit of weight 1 adds Icgm/4
 * from a pMOS copy of XMP2 and removes Ivgs/4 through an nMOS copy of XMND.
+* The mirrors and copies of both cells are drawn long and wide for a local
+* spread of Iref near 2 % (1 sigma). At code 4 the two Ivgs legs cancel in
+* value but not in mismatch, so their copies matter as much as Icgm's.
 
 * fixed Ivgs leg
 * Ivgs is copied from XMND and turned round in a pMOS diode, since a copy
 * of XMPA would see a VSD that moves with temperature.
-XMNC   pcv  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ Ivgs
-XMPCD  pcv  pcv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ diode
-XMPV   nsum pcv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ Ivgs
+XMNC   pcv  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=9.6 as=9.6 pd=80 ps=80 $ Ivgs
+XMPCD  pcv  pcv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ diode
+XMPV   nsum pcv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ Ivgs
 
 * code inverters
 XIP0 slopeb0 slope0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ static code inverter, minimum size
@@ -72,33 +75,113 @@ XIP2 slopeb2 slope2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.3 as=0.
 XIN2 slopeb2 slope2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ static code inverter, minimum size
 
 * weight 1
-XMPU0 pu0  pg      vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ Icgm/4
+XMPU0 pu0  pg      vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.6 as=3.6 pd=25.8 ps=25.8 $ Icgm/4
 XMPS0 nsum slopeb0 pu0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ switch
 XMNS0 nsum slope0  nu0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ switch
-XMNU0 nu0  nv      vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.4 as=2.4 pd=16.6 ps=16.6 $ Ivgs/4
+XMNU0 nu0  nv      vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.8 as=4.8 pd=33.2 ps=33.2 $ Ivgs/4
 
 * weight 2
-XMPU1 pu1  pg      vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.4 as=2.4 pd=16.6 ps=16.6 $ Icgm/2
+XMPU1 pu1  pg      vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=1 ad=7.2 as=7.2 pd=49.8 ps=49.8 $ Icgm/2
 XMPS1 nsum slopeb1 pu1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ switch
 XMNS1 nsum slope1  nu1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ switch
-XMNU1 nu1  nv      vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ Ivgs/2
+XMNU1 nu1  nv      vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=2 ad=4.8 as=4.8 pd=40 ps=40 $ Ivgs/2
 
 * weight 4
-XMPU2 pu2  pg      vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ Icgm
+XMPU2 pu2  pg      vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ Icgm
 XMPS2 nsum slopeb2 pu2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ switch
 XMNS2 nsum slope2  nu2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ switch
-XMNU2 nu2  nv      vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ Ivgs
+XMNU2 nu2  nv      vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=9.6 as=9.6 pd=80 ps=80 $ Ivgs
 
 * ----------------------------------------------------------------------
 * Output common-mode reference
 * ----------------------------------------------------------------------
-* VOCM = R*(Icgm/4 + Ivgs/4). Ivgs*R is a resistor ratio times the VSG
-* of XMPA, which falls, and Icgm*R rises, so the sum holds 0.45 V against
-* temperature and supply, which a divider from vdd could not.
+* Current-mode bandgap. The amplifier holds qa and qb equal, so each
+* branch carries VBE/R1 + VT*ln(24)/R0, and XP3 copies 13/16 of it into
+* R3. VOCM = (13/16)*(R3/R1)*(VBE + (R1/R0)*VT*ln(24)) is a ratio of
+* like resistors times junction voltages, so it does not follow the
+* poly or MOS corner. Every resistor is a string of the same unit.
 
-XMPOC  vocm pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ Icgm/4
-XMPOV  vocm pcv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ Ivgs/4
-XROCM  vocm vss vss sky130_fd_pr__res_high_po w=1 l=122 $ 44 kohm for 0.45 V
+* junctions
+XQ1    vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40      $ unit emitter
+XQ2    vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 $ 24 emitters round XQ1, ln(24) for a small R3/R0
+
+* R0, 2 units, sets the PTAT share
+XR0_1    qb     r0_1   vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR0_2    r0_1   qe     vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+
+* R1 at qa, 15 units, sets the VBE share
+XR1A_1   qa     r1a_1  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_2   r1a_1  r1a_2  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_3   r1a_2  r1a_3  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_4   r1a_3  r1a_4  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_5   r1a_4  r1a_5  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_6   r1a_5  r1a_6  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_7   r1a_6  r1a_7  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_8   r1a_7  r1a_8  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_9   r1a_8  r1a_9  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_10  r1a_9  r1a_10 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_11  r1a_10 r1a_11 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_12  r1a_11 r1a_12 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_13  r1a_12 r1a_13 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_14  r1a_13 r1a_14 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1A_15  r1a_14 vss    vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+
+* R1 at qb, 14 units
+* One unit short of R1 at qa. With both junctions off, qb then sits below
+* qa at any current, so the amplifier can only raise the current and the
+* cell has no second resting state between zero and the operating point.
+XR1B_1   qb     r1b_1  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_2   r1b_1  r1b_2  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_3   r1b_2  r1b_3  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_4   r1b_3  r1b_4  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_5   r1b_4  r1b_5  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_6   r1b_5  r1b_6  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_7   r1b_6  r1b_7  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_8   r1b_7  r1b_8  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_9   r1b_8  r1b_9  vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_10  r1b_9  r1b_10 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_11  r1b_10 r1b_11 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_12  r1b_11 r1b_12 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_13  r1b_12 r1b_13 vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR1B_14  r1b_13 vss    vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+
+* R3, 6 units, for 0.45 V
+XR3_1    vocm   r3_1   vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR3_2    r3_1   r3_2   vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR3_3    r3_2   r3_3   vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR3_4    r3_3   r3_4   vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR3_5    r3_4   r3_5   vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+XR3_6    r3_5   vss    vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
+
+* branch sources
+* Low Vt for headroom at 1.62 V and -40 C. The copy into R3 must match the
+* branches to a fraction of a percent, and the low-Vt pMOS matches worst
+* in the kit, so the devices are long.
+XP1    qa    refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=16 ad=2.4 as=2.4 pd=20 ps=20 $ 3 uA into qa
+XP2    qb    refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=16 ad=2.4 as=2.4 pd=20 ps=20 $ 3 uA into qb
+XP3    vocm  refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=16 nf=13 ad=2.0 as=2.0 pd=16 ps=16 $ 13 of the 16 fingers, sets 0.45 V
+XCREF  refp  vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                     $ 3.2 pF, dominant pole of the reference loop
+
+* amplifier, nMOS pair on qa and qb
+* qa goes to the side that drives refp, so a rise of qa above qb pulls
+* refp down and raises the current.
+XPT    refn  refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.6 pd=8 ps=8   $ quarter of a branch
+XNTD   refn  refn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6    $ diode
+XNT    reft  refn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.6 as=0.6 pd=5.2 ps=5.2    $ tail, half a branch
+XNA    refp  qa   reft vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ low Vt for qa of 0.5 V at 125 C, area for 0.7 mV offset
+XNB    refm  qb   reft vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ matched to XNA
+XPMB   refm  refm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.6 pd=8 ps=8   $ diode at the current density of XP1, so refp rests at its own gate level
+XPMA   refp  refm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.6 pd=8 ps=8   $ matched to XPMB
+
+* start-up
+* While qa sits at zero, xsense_ref is off and the weak pull-up holds
+* sx_ref high, so xstart_ref pulls refp down. Once qa rises, xsense_ref
+* pulls sx_ref to ground and xstart_ref is cut off.
+XPU_REF    sx_ref vss    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
+XSENSE_REF sx_ref qa     vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trips near 0.3 V on qa
+XSTART_REF refp   sx_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device, long to limit the overshoot of vocm
+
+* output filter
 XCOCM  vocm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, filters the reference
 
 .ends bunta_bias

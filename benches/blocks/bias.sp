@@ -33,8 +33,9 @@ foreach code 0 4 7
     let iref = @m.xdiode.msky130_fd_pr__nfet_01v8[id]*1e6
     let istc = @m.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id]*1e6
     let istv = @m.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id]*1e6
+    let istr = @m.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id]*1e6
     echo "nodes gv $&v(xbias.gv) nd $&v(xbias.nd) nv $&v(xbias.nv) sx $&v(xbias.sx_vgs)"
-    echo "code $code temp $t icgm_ua = $&icgm ivgs_ua = $&ivgs iref_ua = $&iref start_cgm_ua = $&istc start_vgs_ua = $&istv nsum = $&v(nsum) nbias = $&v(nbias) vocm = $&v(vocm)"
+    echo "code $code temp $t icgm_ua = $&icgm ivgs_ua = $&ivgs iref_ua = $&iref start_cgm_ua = $&istc start_vgs_ua = $&istv start_ref_ua = $&istr nsum = $&v(nsum) nbias = $&v(nbias) vocm = $&v(vocm)"
   end
 end
 
@@ -42,11 +43,12 @@ end
 alterparam slope = 4
 reset
 option temp = 27
-save v(xbias.nd) @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xbias.nd) v(vocm) @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n 6u
 meas tran icgm_end avg @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] from=5u to=6u
 meas tran ivgs_end avg @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] from=5u to=6u
 meas tran nd_low min v(xbias.nd) from=5u to=6u
 meas tran nd_high max v(xbias.nd) from=5u to=6u
+meas tran vocm_end avg v(vocm) from=5u to=6u
 .endc
 .end
