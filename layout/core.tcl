@@ -171,9 +171,11 @@ proc segment_height {length} { return [expr {$length + 4.16}] }
 set rf_pitch [expr {$rf_width + $resistor_gap}]
 set rd_pitch [expr {$rd_width + $resistor_gap}]
 set rl_pitch [expr {$rl_width + $resistor_gap}]
-set rf_left  [expr {-(5 * $rf_pitch + $rf_width) / 2.0}]
-set rd_left  [expr {$rf_left - 2.0 - 3 * $rd_pitch - $rd_width}]
+set rd_left  [expr {-(3 * $rd_pitch + $rd_width) / 2.0}]
+set rf_left  [expr {$rd_left - $resistor_gap - 2 * $rf_pitch - $rf_width}]
+set rf_inner [expr {-$rd_left + $resistor_gap}]
 set rl_left  [expr {-$rf_left + 2.0}]
+set row_right [expr {$rl_left + 3 * $rl_pitch + $rl_width}]
 set row_height 0.0
 foreach length [list $rf_length $rd_length $rl_length] {
     set row_height [expr {max($row_height, [segment_height $length])}]
@@ -226,7 +228,7 @@ for {set row 1} {$row <= 2} {incr row} {
             place pair_unit $x [expr {-$row_offset}] v
         }
 
-        # dummies: every terminal on one metal1 plate, tied to vss below
+        # dummy units shorted to vss on one plate
         if {$index == 0 || $index == $unit_count - 1} {
             set y1 [expr {$sign * ($row_offset + 0.05)}]
             set y2 [expr {$sign * ($row_offset + $m1_finger + 0.83)}]
@@ -263,8 +265,7 @@ rect metal2 [expr {$pair_left - 1.5}] [expr {-$tail_edge}] $pair_right $tail_edg
 # end straps, p side on the left and n side on the right
 set strap_gate  [expr {$pair_right + 3.7}]
 set strap_drain [expr {$pair_right + 5.4}]
-set rail_d1p    [expr {$resistor_base + 0.55}]
-set rail_d1n    [expr {$resistor_base + 1.65}]
+set drain_rail  [expr {$resistor_base - 0.65}]
 
 foreach {net side} {p -1 n 1} {
     set gate  in$net
@@ -272,7 +273,6 @@ foreach {net side} {p -1 n 1} {
     set gate_x  [expr {$side * $strap_gate}]
     set drain_x [expr {$side * $strap_drain}]
     set far_x   [expr {-$side * $pair_right}]
-    set rail_y  [set rail_$drain]
 
     set gate_ys {}
     set drain_ys {}
@@ -290,12 +290,12 @@ foreach {net side} {p -1 n 1} {
     set gate_ys [lsort -real $gate_ys]
     vwire metal3 $gate_x [expr {[lindex $gate_ys 0] - 0.3}] [expr {[lindex $gate_ys 1] + 0.3}] 0.6
     set drain_ys [lsort -real $drain_ys]
-    vwire metal3 $drain_x [expr {[lindex $drain_ys 0] - 0.3}] [expr {$rail_y + 0.35}] 0.6
-    via2 $drain_x $rail_y
+    vwire metal3 $drain_x [expr {[lindex $drain_ys 0] - 0.3}] [expr {$drain_rail + 0.35}] 0.6
+    via2 $drain_x $drain_rail
 }
 
 # substrate ring, with the dummies tied to it
-set ring_half_width [expr {max(-$rd_left, $strap_drain + 0.3) + 1.2}]
+set ring_half_width [expr {max(-$rf_left, $row_right, $strap_drain + 0.3) + 1.2}]
 set ring_half_height [expr {$gate_top + 2.9}]
 tap_ring p [expr {-$ring_half_width}] [expr {-$ring_half_height}] $ring_half_width $ring_half_height
 set ring_inner [expr {$ring_half_width - 0.6}]
@@ -311,14 +311,17 @@ foreach side {-1 1} {
 # ----------------------------------------------------------------------
 # Resistor row
 # ----------------------------------------------------------------------
-# Groups from left to right: drain loads, feedback segments centred on
-# x = 0, output loads. Every segment points the same way, bottom
-# terminal first.
+# The drain loads sit on x = 0 inside the feedback row, which keeps its
+# A B B A order around them, and the output loads follow on the right.
+# RFa1 and RFb1 are the segments on d1p and d1n, so each drain reaches
+# one drain load and one feedback segment on its own side of x = 0.
+# Every segment points the same way, bottom terminal first.
 
 set groups [list \
-    rd_segment $rd_width $rd_length $rd_left $rd_pitch {dummy RDa RDb dummy} \
-    rf_segment $rf_width $rf_length $rf_left $rf_pitch {dummy RFa1 RFb1 RFb2 RFa2 dummy} \
-    rl_segment $rl_width $rl_length $rl_left $rl_pitch {dummy RLa RLb dummy}]
+    rf_segment $rf_width $rf_length $rf_left  $rf_pitch {dummy RFa1 RFb2} \
+    rd_segment $rd_width $rd_length $rd_left  $rd_pitch {dummy RDa RDb dummy} \
+    rf_segment $rf_width $rf_length $rf_inner $rf_pitch {RFb1 RFa2 dummy} \
+    rl_segment $rl_width $rl_length $rl_left  $rl_pitch {dummy RLa RLb dummy}]
 
 set ring_top $ring_half_height
 foreach {cell width length left pitch members} $groups {
@@ -333,17 +336,26 @@ foreach {cell width length left pitch members} $groups {
         set centre_x($member) $centre
         if {$member eq "dummy"} {
             rect metal1 $x [expr {$resistor_base + 0.06}] [expr {$x + $width}] [expr {$resistor_base + $height - 0.06}]
-            rect metal1 [expr {$centre - 0.5}] [expr {$ring_top - 0.3}] [expr {$centre + 0.5}] [expr {$resistor_base + 0.1}]
+            if {$cell ne "rl_segment"} {
+                rect metal1 [expr {$centre - 0.5}] [expr {$ring_top - 0.3}] [expr {$centre + 0.5}] [expr {$resistor_base + 0.1}]
+            }
         }
         incr index
     }
 }
 
 # drain rails
-hwire metal2 [expr {-$strap_drain - 0.3}] [expr {$centre_x(RFa1) + 0.2}] $rail_d1p 0.7
-hwire metal2 [expr {$centre_x(RDb) - 0.2}] [expr {$strap_drain + 0.3}] $rail_d1n 0.7
-foreach {member rail} {RDa d1p RFa1 d1p RDb d1n RFb1 d1n} {
-    via1 $centre_x($member) [set rail_$rail]
+# The two rails are mirror images in the gap under the row, from the
+# drain loads out to the straps, so neither passes over a contact head.
+foreach {side loads} {-1 {RDa RFa1} 1 {RDb RFb1}} {
+    set x1 [expr {$side * ($strap_drain + 0.3)}]
+    set x2 [expr {$side * (abs($centre_x([lindex $loads 0])) - 0.2)}]
+    hwire metal2 [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $drain_rail 0.7
+    foreach member $loads {
+        set x $centre_x($member)
+        via1 $x $drain_rail
+        rect metal1 [expr {$x - 0.3}] [expr {$drain_rail - 0.16}] [expr {$x + 0.3}] $bottom_y($member)
+    }
 }
 
 # feedback midpoints
@@ -351,13 +363,15 @@ set rfa_y [expr {$top_y(RFa1) - 0.3}]
 hwire metal2 [expr {$centre_x(RFa1) - 0.2}] [expr {$centre_x(RFa2) + 0.2}] $rfa_y 0.7
 via1 $centre_x(RFa1) $rfa_y
 via1 $centre_x(RFa2) $rfa_y
-rect metal1 [expr {$centre_x(RFb1) + 1.0}] [expr {$top_y(RFb1) - 0.8}] \
-            [expr {$centre_x(RFb2) - 1.0}] [expr {$top_y(RFb1) + 0.8}]
+rect metal1 [expr {$centre_x(RFb2) + 1.0}] [expr {$top_y(RFb2) - 0.8}] \
+            [expr {$centre_x(RFb1) - 1.0}] [expr {$top_y(RFb2) + 0.8}]
 
 # output loads to the substrate ring
-foreach member {RLa RLb} {
-    rect metal1 [expr {$centre_x($member) - 0.5}] [expr {$ring_top - 0.3}] \
-                [expr {$centre_x($member) + 0.5}] [expr {$resistor_base + 0.1}]
+# A bar joins the group's bottom heads, and only the members beyond the
+# d1n strap drop to the ring, so no tie crosses the d1n rail alone.
+hwire metal1 $rl_left $row_right $bottom_y(RLa) 0.8
+foreach x [list $centre_x(RLb) [expr {$row_right - $rl_width / 2.0}]] {
+    rect metal1 [expr {$x - 0.5}] [expr {$ring_top - 0.3}] [expr {$x + 0.5}] [expr {$resistor_base + 0.1}]
 }
 
 # ----------------------------------------------------------------------
@@ -429,8 +443,9 @@ pin g2n metal2 [expr {$m2_gate_end - 1.0}] [expr {$pad_y + 1.5}] $m2_gate_end [e
 # buses over the pair, and s2 across both wells
 set tap_x2 [expr {$m2_right + 1.5}]
 hwire metal2 [expr {$m7_left - 0.3}] $tap_x2 $s2_y $s2_bus
-hwire metal2 $m2_left $m2_right $outn_y $s2_bus
-hwire metal2 $m2_left $m2_right $outp_y $s2_bus
+set out_end [expr {max($m2_right, $centre_x(RLb) + 0.5)}]
+hwire metal2 $m2_left $out_end $outn_y $s2_bus
+hwire metal2 $m2_left $out_end $outp_y $s2_bus
 
 # well and its s2 tap
 set well_y1 [expr {$stage2_base - 2.0}]
@@ -446,10 +461,7 @@ via1 [expr {$tap_x2 - 0.5}] [expr {$tap_y1 + 0.3}]
 
 # drain loads to vdd, up to the ring
 foreach member {RDa RDb} {
-    set x $centre_x($member)
-    via12 $x $top_y($member)
-    via2 $x $vdd_body_y
-    via2 $x $vdd_top_y
+    via12 $centre_x($member) $top_y($member)
 }
 
 # output loads to the pair drains
@@ -486,7 +498,7 @@ tap_ring p [expr {$supply_left - $ring_centre - 0.3}] [expr {$supply_bottom - $r
 ring_rect metal1 $supply_left $supply_bottom $supply_right $supply_top $supply_ring_width
 ring_rect metal3 $supply_left $supply_bottom $supply_right $supply_top $supply_ring_width
 
-# vss to the pair's ring, vdd down the drain-load verticals
+# vss to the pair's ring, vdd down the drain-load verticals and the tail
 foreach side {-1 1} {
     set x1 [expr {$side * ($ring_half_width - 0.3)}]
     set x2 [expr {$side * $supply_right}]
@@ -495,6 +507,11 @@ foreach side {-1 1} {
 }
 foreach member {RDa RDb} {
     vwire metal3 $centre_x($member) [expr {$top_y($member) - 0.3}] [expr {$supply_top + 0.5}] 0.6
+}
+foreach x [list [expr {$m7_left + 4.0}] [expr {$m7_right - 4.0}]] {
+    via2 $x $vdd_body_y
+    via2 $x $vdd_top_y
+    vwire metal3 $x [expr {$vdd_body_y - 0.3}] [expr {$supply_top + 0.5}] 0.6
 }
 
 # ----------------------------------------------------------------------
