@@ -1,6 +1,6 @@
 * BUNTA saturation margins of the squeezed stacks after trim
 * ----------------------------------------------------------------------
-* headroom.sp  VDS - VDSAT of the tail, sinks, M2 and M7
+* headroom.sp  VDS - VDSAT of the squeezed stacks
 * ----------------------------------------------------------------------
 
 * leaf cells, then the level that joins them
@@ -44,6 +44,8 @@ let sat_tail1 = 1e99
 let sat_sink = 1e99
 let sat_m2 = 1e99
 let sat_m7 = 1e99
+let sat_cmfb = 1e99
+let sat_cmfb_pair = 1e99
 let v_tail1 = 1e99
 
 * headroom figures
@@ -51,8 +53,10 @@ let sat_tail1 = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[vds] - @m.xbunt
 let sat_sink = @m.xbunta.xfollower.xmsa.msky130_fd_pr__nfet_01v8[vds] - @m.xbunta.xfollower.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_m2 = @m.xbunta.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbunta.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let sat_m7 = @m.xbunta.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbunta.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let sat_cmfb = @m.xbunta.xcmfb.xmb3.msky130_fd_pr__pfet_01v8[vds] - @m.xbunta.xcmfb.xmb3.msky130_fd_pr__pfet_01v8[vdsat]
+let sat_cmfb_pair = @m.xbunta.xcmfb.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbunta.xcmfb.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let v_tail1 = v(xbunta.tail1)
-if abs(sat_tail1) + abs(sat_sink) + abs(sat_m2) + abs(sat_m7) + abs(v_tail1) > 1e98
+if abs(sat_tail1) + abs(sat_sink) + abs(sat_m2) + abs(sat_m7) + abs(sat_cmfb) + abs(sat_cmfb_pair) + abs(v_tail1) > 1e98
   echo "Error: a headroom figure could not be computed"
   quit 1
 end
@@ -61,6 +65,8 @@ echo "sat_tail1_v = $&sat_tail1"
 echo "sat_sink_v = $&sat_sink"
 echo "sat_m2_v = $&sat_m2"
 echo "sat_m7_v = $&sat_m7"
+echo "sat_cmfb_tail_v = $&sat_cmfb"
+echo "sat_cmfb_pair_v = $&sat_cmfb_pair"
 echo "tail1_v = $&v_tail1"
 .endc
 .end

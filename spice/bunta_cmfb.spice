@@ -20,14 +20,16 @@ XMB1 pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 p
 XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ diode
 XMB3 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 10 uA tail, low gm sets a small Cc
 
-* pMOS pair, inputs near 0.45 V
+* low-Vt pMOS pair, inputs near 0.45 V
+* The low Vt keeps ts low enough for the tail XMB3 to stay saturated at
+* 1.62 V and -40 C.
 * The sensed level goes to the output side, so a high output lowers vctl.
-XMA ota vocm ts ts sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ standard Vt lifts ts, room for vctl
-XMB vctl cm ts ts sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ matched to MA
+XMA ota vocm ts ts sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ 5 uA a side
+XMB vctl cm ts ts sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ matched to MA
 
 * mirror load
-XMLa ota ota vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 5 uA diode
-XMLb vctl ota vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ matched to MLa
+XMLa ota ota vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ 5 uA diode, low Vt so ota sits well under the low-Vt pair
+XMLb vctl ota vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ matched to MLa
 
 * dominant pole
 XCC vctl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, loop crossover near 30 MHz
@@ -37,7 +39,7 @@ XCC vctl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, loop crossover near 
 * ----------------------------------------------------------------------
 
 * vctl sets the current of a pMOS diode that the tail M7 mirrors 10:1
-XMC ptail vctl vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.5 as=3.5 pd=30 ps=30 $ 78 uA well inside the amplifier swing
+XMC ptail vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=16 ad=14 as=14 pd=120 ps=120 $ 78 uA, low Vt so vctl stays under the pair at 125 C
 XMD ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.5 as=3.5 pd=30 ps=30 $ 1/10 of M7
 
 .ends bunta_cmfb
