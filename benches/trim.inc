@@ -143,8 +143,8 @@ let trim_r = -i(vibtest)*1e6
 set trim_reading = "$&trim_r"
 
 * tail current after the whole trim
-* Drain currents of the tail devices, so the 5 uA that the replica
-* cascode returns into tail1 is left out.
+* Drain currents of the tail devices. They also carry the 4 uA that the
+* replica's level shift returns into tail1, 0.2 % of the tail.
 let trim_i1 = 1e99
 let trim_i1 = 1e3*(@m.{$trim_tail}.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit2.msky130_fd_pr__nfet_01v8[id])
 if trim_i1 > 1e98
@@ -154,6 +154,10 @@ end
 let trim_i1_error = 100*(trim_i1/2.5 - 1)
 set tail_trim = "$&trim_i1"
 set tail_error = "$&trim_i1_error"
+
+* replica tracking, tail against 32 readings
+let trim_replica_error = 100*(trim_i1/(0.032*$trim_reading) - 1)
+set replica_error = "$&trim_replica_error"
 
 * back to the corner
 reset
@@ -169,4 +173,5 @@ echo "r0_ua = $r0"
 echo "trim_reading_ua = $trim_reading"
 echo "tail_trim_ma = $tail_trim"
 echo "tail_error_pct = $tail_error"
+echo "replica_error_pct = $replica_error"
 .endc

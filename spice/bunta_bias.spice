@@ -96,14 +96,16 @@ XMNU2 nu2  nv      vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=9.6 as=9
 * Output common-mode reference
 * ----------------------------------------------------------------------
 * Current-mode bandgap. The amplifier holds qa and qb equal, so each
-* branch carries VBE/R1 + VT*ln(24)/R0, and XP3 copies 13/16 of it into
-* R3. VOCM = (13/16)*(R3/R1)*(VBE + (R1/R0)*VT*ln(24)) is a ratio of
-* like resistors times junction voltages, so it does not follow the
-* poly or MOS corner. Every resistor is a string of the same unit.
+* branch carries about VBE/R1 + VT*ln(24)/R0, and XP3 copies 13/16 of it
+* into R3. VOCM = (13/16)*(R3/R1)*(VBE + (R1/R0)*VT*ln(24)) is a ratio
+* of like resistors times junction voltages, so it does not follow the
+* poly or MOS corner. Every resistor is a string of the same unit. R1 at
+* qb is one unit short (below), which puts VOCM about 5 % above the
+* formula taken with R1 at qa.
 
 * junctions
 XQ1    vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40      $ unit emitter
-XQ2    vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 $ 24 emitters round XQ1, ln(24) for a small R3/R0
+XQ2    vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 mult=24 $ 24 emitters round XQ1, ln(24) for a small R3/R0
 
 * R0, 2 units, sets the PTAT share
 XR0_1    qb     r0_1   vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm unit
@@ -166,8 +168,8 @@ XCREF  refp  vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40                           
 * qa goes to the side that drives refp, so a rise of qa above qb pulls
 * refp down and raises the current.
 XPT    refn  refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.6 pd=8 ps=8   $ quarter of a branch
-XNTD   refn  refn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6    $ diode
-XNT    reft  refn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.6 as=0.6 pd=5.2 ps=5.2    $ tail, half a branch
+XNTD   refn  refn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.2 as=1.2 pd=10 ps=10    $ diode, wide for a small VDSAT of XNT
+XNT    reft  refn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.4 as=2.4 pd=20 ps=20   $ tail, half a branch, saturated with qa near 0.45 V at 125 C
 XNA    refp  qa   reft vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ low Vt for qa of 0.5 V at 125 C, area for 0.7 mV offset
 XNB    refm  qb   reft vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ matched to XNA
 XPMB   refm  refm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.6 pd=8 ps=8   $ diode at the current density of XP1, so refp rests at its own gate level
@@ -179,7 +181,7 @@ XPMA   refp  refm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.
 * pulls sx_ref to ground and xstart_ref is cut off.
 XPU_REF    sx_ref vss    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
 XSENSE_REF sx_ref qa     vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trips near 0.3 V on qa
-XSTART_REF refp   sx_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device, long to limit the overshoot of vocm
+XSTART_REF refp   sx_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device, long for a pull of a few uA
 
 * output filter
 XCOCM  vocm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, filters the reference

@@ -29,7 +29,8 @@ vibtest ibtest 0 0.9
 * Tail over reading, every code, three tail1 levels
 * ----------------------------------------------------------------------
 * The tail is the sum of its four devices' drain currents, since
-* i(vtail1) also carries the 5 uA that the cascode level shift returns.
+* i(vtail1) also carries the 2 to 8 uA that the cascode level shift
+* returns.
 * Ratios are printed at 0.6 V, near tail1 at the trim, and the worst
 * error against 32 is taken over 0.45 to 0.75 V.
 
