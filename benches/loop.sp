@@ -3,12 +3,13 @@
 * loop.sp  Tian probes in both RF paths and at the CMFB output
 * ----------------------------------------------------------------------
 
-* leaf cells
+* leaf cells and the wire loads
 .include spice/bunta_core.spice
 .include spice/bunta_follower.spice
 .include spice/bunta_cmfb.spice
 .include spice/bunta_bias.spice
 .include spice/bunta_tail.spice
+.include spice/bunta.spice
 .include benches/fixture.inc
 
 * ----------------------------------------------------------------------
@@ -22,16 +23,7 @@ xfollower d1p d1n g2p g2n nbias vdd 0                                 bunta_foll
 xcmfb     outp outn vocm ptail nbias vdd 0                            bunta_cmfb
 xbias     slope0 slope1 slope2 nsum nbias vocm vdd 0                  bunta_bias
 xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd 0                      bunta_tail
-cwire_inp   inp   0 {55f*core_wires}
-cwire_inn   inn   0 {55f*core_wires}
-cwire_d1p   d1p   0 {110f*core_wires}
-cwire_d1n   d1n   0 {110f*core_wires}
-cwire_g2p   g2p   0 {25f*core_wires}
-cwire_g2n   g2n   0 {25f*core_wires}
-cwire_tail1 tail1 0 {165f*core_wires}
-cwire_ptail ptail 0 {30f*core_wires}
-cwire_outp  outp  0 {50f*core_wires}
-cwire_outn  outn  0 {50f*core_wires}
+xwires    inp inn d1p d1n g2p g2n tail1 ptail outp outn 0               bunta_wires
 
 * matched probes, gate side is the injection node
 vprobe_a inp fbp dc 0 ac 0

@@ -10,23 +10,59 @@ xcmfb     outp outn vocm ptail nbias vdd vss                    bunta_cmfb
 xbias     slope0 slope1 slope2 nsum nbias vocm vdd vss          bunta_bias
 xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd vss              bunta_tail
 
+* wires
+xwires inp inn d1p d1n g2p g2n tail1 ptail outp outn vss bunta_wires
+
+.ends bunta
+
 * ----------------------------------------------------------------------
-* Estimated wire loads of the core
+* Wire loads
 * ----------------------------------------------------------------------
-* Stand-ins for the core's own routing, as extracted from the drawn core
-* and rounded. The configuration sets core_wires, 1 while the core is
+* Routes between the cells are not drawn yet and are estimated in every
+* configuration, as 100 to 200 um of metal2. The core's own wires are
+* its extracted capacitances, rounded, with the couplings that act across
+* a gain kept as couplings and the rest taken to vss. They are scaled by
+* core_wires, which each configuration sets, 1 while the core is
 * simulated from its schematic and 0 once its extracted netlist carries
 * the drawn wires.
 
-cwire_inp   inp   vss {55f*core_wires}
-cwire_inn   inn   vss {55f*core_wires}
-cwire_d1p   d1p   vss {110f*core_wires}
-cwire_d1n   d1n   vss {110f*core_wires}
-cwire_g2p   g2p   vss {25f*core_wires}
-cwire_g2n   g2n   vss {25f*core_wires}
-cwire_tail1 tail1 vss {165f*core_wires}
-cwire_ptail ptail vss {30f*core_wires}
-cwire_outp  outp  vss {50f*core_wires}
-cwire_outn  outn  vss {50f*core_wires}
+.subckt bunta_wires inp inn d1p d1n g2p g2n tail1 ptail outp outn vss
 
-.ends bunta
+* routes between the cells
+croute_inp   inp   vss 20f
+croute_inn   inn   vss 20f
+croute_d1p   d1p   vss 10f
+croute_d1n   d1n   vss 10f
+croute_g2p   g2p   vss 10f
+croute_g2n   g2n   vss 10f
+croute_tail1 tail1 vss 10f
+croute_ptail ptail vss 10f
+croute_outp  outp  vss 20f
+croute_outn  outn  vss 20f
+
+* core, to ground and common-mode nodes
+cwire_inp    inp   vss   {26f*core_wires}
+cwire_inn    inn   vss   {26f*core_wires}
+cwire_d1p    d1p   vss   {11f*core_wires}
+cwire_d1n    d1n   vss   {11f*core_wires}
+cwire_d1pt   d1p   tail1 {65f*core_wires}
+cwire_d1nt   d1n   tail1 {65f*core_wires}
+cwire_g2p    g2p   vss   {11f*core_wires}
+cwire_g2n    g2n   vss   {11f*core_wires}
+cwire_tail1  tail1 vss   {17f*core_wires}
+cwire_ptail  ptail vss   {27f*core_wires}
+cwire_outp   outp  vss   {36f*core_wires}
+cwire_outn   outn  vss   {36f*core_wires}
+
+* core, couplings between signal nets
+cwire_in     inp   inn   {15f*core_wires}
+cwire_d1     d1p   d1n   {16f*core_wires}
+cwire_out    outp  outn  {7f*core_wires}
+cwire_fbp    d1p   inp   {9f*core_wires}
+cwire_fbn    d1n   inn   {9f*core_wires}
+cwire_crossp d1n   inp   {4f*core_wires}
+cwire_crossn d1p   inn   {4f*core_wires}
+cwire_m2a    g2p   outn  {7f*core_wires}
+cwire_m2b    g2n   outp  {7f*core_wires}
+
+.ends bunta_wires
