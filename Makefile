@@ -58,12 +58,12 @@ check-corner: check-kit
 # Simulation
 # ----------------------------------------------------------------------
 
-sim: check-corner
+sim: check-corner draw
 	@set -e; for bench in $(SIM_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(BASE) --at vdd=$(VDD) --at temp=$(TEMP); \
 	done
 
-blocks: check-corner
+blocks: check-corner draw
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(BASE) --at vdd=$(VDD) --at temp=$(TEMP); \
 	done
