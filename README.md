@@ -6,7 +6,7 @@
 
 # BUNTA
 
-BUNTA is a fully differential 150 Mb/s transimpedance amplifier hard macro on SKY130 at 1.8 V. It reads the large integrated 850 nm photodiode of an automotive optical receiver and drives an on-chip limiting amplifier. An nfet_01v8 input pair with res_high_po loads and shunt-feedback resistors sets its own input common mode, source followers shift the drains down into a pMOS second stage, and a common-mode loop holds the output at 0.45 V. A dummy photodiode on the second input turns substrate crosstalk into common mode.
+BUNTA is a fully differential 150 Mb/s transimpedance amplifier hard macro on SKY130 at 1.8 V. It reads the large integrated 850 nm photodiode of an automotive optical receiver and drives an on-chip limiting amplifier. An nfet_01v8 input pair with res_high_po loads and shunt-feedback resistors sets its own input common mode, source followers shift the drains down into a pMOS second stage, and a common-mode loop holds the output at 0.45 V from a bandgap reference. A dummy photodiode on the second input turns substrate crosstalk into common mode.
 
 The input-pair tail current has a trimmed temperature slope. A bias generator mixes a rising constant-gm current and a falling VSG/R current with a signed weight set by a 3-bit slope code, and a 3-bit magnitude code sets the total, so that the bandwidth has zero slope against temperature at 50 C.
 
@@ -36,8 +36,8 @@ Each leaf cell is one hand-written SPICE subcircuit in `spice/`, and `spice/bunt
 | bunta_core | input pair M1a/b, RDa/b, RFa/b, stage-2 pair M2a/b, RLa/b, stage-2 tail M7 |
 | bunta_follower | two nfet followers and their sinks |
 | bunta_cmfb | output sense, error amplifier, MIM compensation, stage-2 tail drive |
-| bunta_bias | constant-gm and VSG/R cells with their start-ups, signed slope mix, VOCM reference |
-| bunta_tail | magnitude DAC for tail1 and its 1/32 replica on ibtest |
+| bunta_bias | constant-gm and VSG/R cells with their start-ups, signed slope mix, VOCM bandgap with its start-up |
+| bunta_tail | magnitude DAC for tail1 (4 to 11 units) and its cascoded 1/32 replica on ibtest |
 
 ## 2 Pins
 
@@ -55,34 +55,100 @@ The pins of `bunta` are given in the next table.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/bunta.toml` on the schematic, on 2026-12-23, as `.ci/run` made it on a clean clone of commit 4663db9. The saturation-margin and start-up device rows are the project's own checks, added in later work, and their figures come from the `signoff run` of that later work tree, which gave the same figures as commit 4663db9 for every other row. Every figure is taken after the production trim, which each bench repeats at 27 C and 1.80 V before it restores the corner. The core is not drawn yet, so no figure comes from an extracted layout, and the model is not built.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 5469a51, on 2026-12-23, which ran `signoff run` on signoff/bunta.toml, signoff/bunta_core.toml and signoff/bunta_schematic.toml. Each bench repeats the production trim at 27 C and 1.80 V before it restores the corner. No figure comes from the model yet, because the model is not built.
+
+### 3.1 Locked corners
+
+The table gives each figure as schematic / extracted core. The schematic figures come from signoff/bunta_schematic.toml, where every cell is simulated from its schematic with estimated wire loads. The extracted figures come from signoff/bunta.toml, where the drawn core is extracted (capacitance only) and the other four cells are simulated from their schematics with the estimated routes between the cells. The saturation margins are taken on the schematic only, because they probe devices by name.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Bandwidth (MHz) | ≥ 100 | 155.8 | 145.2 | 141.3 | 173.2 | 170.6 |
-| Transimpedance (dBΩ) | ≥ 72 | 76.57 | 79.56 | 76.42 | 76.10 | 73.74 |
-| Bandwidth ratio, −40 to 125 C | ≤ 1.35 | 1.028 | 1.036 | | 1.017 | |
-| Noise to 100 MHz (nA rms) | ≤ 80 | 48.7 | 40.6 | 51.3 | 47.5 | 59.3 |
-| Phase margin, feedback loop (deg) | ≥ 50 | 99.2 | 98.5 | 97.6 | 100.8 | 99.5 |
-| Phase margin, CMFB loop (deg) | ≥ 50 | 74.0 | 81.9 | 76.6 | 70.4 | 67.6 |
-| Start-up settling (µs) | ≤ 10 | 0.31 | 0.80 | 0.37 | 0.28 | 0.20 |
-| Supply current (mA) | ≤ 8 | 4.28 | | | | |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Output common mode error (%) | ±10 | −2.2 | +3.0 | −2.8 | −1.8 | +2.4 |
-| Smallest saturation margin of the four stacks (V) | ≥ 0.05 | 0.480 | 0.298 | 0.151 | 0.473 | 0.259 |
-| Start-up device current after settling (%) | ≤ 1 | < 1e-8 | < 1e-8 | < 1e-8 | < 1e-8 | < 1e-8 |
-| Magnitude code after trim | | 3 | 6 | 6 | 1 | 1 |
+| Bandwidth (MHz) | ≥ 100 | 141.3 / 142.3 | 132.6 / 133.6 | 130.6 / 131.6 | 156.4 / 157.4 | 159.6 / 160.7 |
+| Transimpedance (dBΩ) | ≥ 72 | 77.68 / 77.68 | 80.48 / 80.48 | 77.99 / 78.00 | 77.20 / 77.20 | 74.92 / 74.92 |
+| Bandwidth ratio, −40 to 125 C | ≤ 1.35 | 1.021 / 1.021 | 1.031 / 1.031 |  | 1.026 / 1.027 |  |
+| Noise to 100 MHz (nA rms) | ≤ 80 | 44.3 / 44.3 | 36.8 / 36.7 | 47.5 / 47.4 | 42.2 / 42.2 | 53.9 / 53.9 |
+| Phase margin, feedback loop (deg) | ≥ 50 | 98.9 / 98.3 | 98.0 / 97.4 | 96.7 / 96.1 | 100.6 / 100.1 | 98.5 / 97.9 |
+| Phase margin, CMFB loop (deg) | ≥ 50 | 71.1 / 71.1 | 74.4 / 74.5 | 73.9 / 73.9 | 68.0 / 68.0 | 68.9 / 68.8 |
+| Start-up settling (µs) | ≤ 10 | 1.53 / 1.53 | 2.22 / 2.21 | 2.50 / 2.50 | 1.37 / 1.37 | 1.62 / 1.62 |
+| Supply current (mA) | ≤ 8 | 4.25 / 4.25 |  |  |  |  |
+| PRBS7 bit errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Output common mode error (%) | ±10 | −0.32 / −0.32 | −1.32 / −1.33 | +0.11 / +0.10 | −1.11 / −1.11 | +1.44 / +1.45 |
+| Tail current error after trim (%) | ±18.8 | −2.41 / −2.41 | +6.36 / +6.34 | +6.36 / +6.34 | +5.99 / +6.01 | +5.99 / +6.01 |
+| Replica tracking error (%) | ±1 | −0.08 / −0.08 | +0.12 / +0.12 | +0.12 / +0.12 | −0.21 / −0.21 | −0.21 / −0.21 |
+| Worst replica error over the codes (%) | ≤ 1 | 0.44 / 0.44 | 0.76 / 0.76 | 0.60 / 0.60 | 0.49 / 0.49 | 0.62 / 0.62 |
+| Start-up device current (%) | ≤ 1 | 1.5e−06 / 1.5e−06 | 2.5e−09 / 2.5e−09 | 1.9e−04 / 1.9e−04 | 8.4e−09 / 8.4e−09 | 4.0e−04 / 4.0e−04 |
+| Phase margin, VSG/R cell (deg) | ≥ 50 | 83.0 / 83.0 | 83.9 / 83.9 | 85.6 / 85.6 | 80.6 / 80.6 | 90.6 / 90.6 |
+| Phase margin, VOCM bandgap (deg) | ≥ 50 | 67.8 / 67.8 | 65.2 / 65.2 | 72.0 / 72.0 | 64.4 / 64.4 | 71.0 / 71.0 |
+| Constant-gm loop gain, peak | ≤ 0.9 | 0.643 / 0.643 | 0.600 / 0.600 | 0.655 / 0.655 | 0.628 / 0.628 | 0.702 / 0.702 |
+| Smallest saturation margin of six devices, schematic (V) | ≥ 0.05 | 0.289 | 0.198 | 0.179 | 0.312 | 0.102 |
+| Magnitude code after trim | | 2 | 4 | 4 | 1 | 1 |
 | Slope code after trim | | 4 | 4 | 4 | 4 | 4 |
 
-The bandwidth ratio is judged at one corner of each process and supply, since the bench sweeps −40 to 125 C itself. CMRR at 10 MHz is 40.5 dB at the worst of 30 fixed-seed mismatch samples at tt, against a limit of 30 dB. The stretch row for the bandwidth ratio at tt (≤ 1.15) is met with 1.028. The model's bandwidth agreement and the sensitivity stretch row have no figure yet, because the model is not built, and they stand in `signoff/pending`.
+The bandwidth ratio is judged at one corner of each process and supply, since the bench sweeps −40 to 125 C itself. The stretch row for the bandwidth ratio at tt (≤ 1.15) is met with 1.021. The supply current is bound at tt only.
+
+### 3.2 Crossings
+
+The schematic configuration also runs every row at twelve crossings of MOS corner, poly corner, supply and temperature. A crossing's name gives the process, the poly corner where it differs from the locked one (ss runs with high poly and ff with low poly), the supply and the temperature. Every row held at every crossing, as listed below. The codes are the magnitude and slope codes after trim, and the bandwidth ratio is taken at the cold corner of each die and supply.
+
+| Crossing | Bandwidth (MHz) | Zt (dBΩ) | Noise (nA) | PM feedback (deg) | PM CMFB (deg) | Start-up (µs) | OCM (%) | Tail (%) | Smallest margin (V) | Bias loop PM (deg) | Errors | Bandwidth ratio | Codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_lowpoly_1v62_cold | 138.9 | 76.87 | 44.1 | 104.1 | 70.6 | 1.87 | −1.33 | −7.43 | 0.090 | 64.2 | 0 | 1.050 | 0/4 |
+| ss_lowpoly_1v62_hot | 145.1 | 74.73 | 55.8 | 100.9 | 67.7 | 1.97 | +0.35 | −7.43 | 0.228 | 70.9 | 0 |  | 0/4 |
+| ss_lowpoly_1v98_cold | 147.2 | 77.76 | 43.0 | 102.6 | 68.2 | 1.44 | −1.18 | −7.43 | 0.170 | 64.3 | 0 | 1.037 | 0/4 |
+| ss_lowpoly_1v98_hot | 152.0 | 75.50 | 54.7 | 99.9 | 66.4 | 1.68 | +0.58 | −7.43 | 0.237 | 70.9 | 0 |  | 0/4 |
+| ss_1v98_cold | 141.0 | 81.34 | 35.9 | 96.8 | 73.2 | 1.58 | −1.18 | +6.36 | 0.293 | 65.3 | 0 | 1.040 | 4/4 |
+| ss_1v98_hot | 136.1 | 78.89 | 46.6 | 96.0 | 73.1 | 2.30 | +0.29 | +6.36 | 0.238 | 72.0 | 0 |  | 4/4 |
+| ff_highpoly_1v62_cold | 127.7 | 79.65 | 36.9 | 98.5 | 74.2 | 1.77 | −1.26 | −1.26 | 0.304 | 65.4 | 0 | 1.020 | 4/4 |
+| ff_highpoly_1v62_hot | 127.2 | 76.30 | 47.8 | 97.2 | 75.6 | 2.40 | +0.54 | −1.26 | 0.094 | 72.1 | 0 |  | 4/4 |
+| ff_highpoly_1v98_cold | 135.8 | 80.62 | 36.0 | 97.3 | 73.1 | 1.51 | −1.11 | −1.26 | 0.313 | 65.4 | 0 | 1.034 | 4/4 |
+| ff_highpoly_1v98_hot | 131.9 | 78.21 | 46.7 | 96.4 | 74.9 | 2.25 | +0.85 | −1.26 | 0.103 | 72.1 | 0 |  | 4/4 |
+| ff_1v62_cold | 147.6 | 76.24 | 43.3 | 102.0 | 69.4 | 1.60 | −1.25 | +5.99 | 0.245 | 64.3 | 0 | 1.041 | 1/4 |
+| ff_1v62_hot | 153.3 | 73.23 | 55.1 | 99.4 | 69.9 | 1.83 | +1.08 | +5.99 | 0.093 | 71.0 | 0 |  | 1/4 |
+
+### 3.3 Mismatch
+
+The fixed-seed runs of 30 samples at tt gave the figures below.
+
+| Figure | Schematic | Extracted core | Limit |
+|---|---|---|---|
+| CMRR at 10 MHz, worst (dB) | 40.88 | 39.14 | ≥ 30 |
+| Output common mode error (%) | −3.10 to +3.90 | −5.74 to +5.46 | ±10 |
+| Tail current error after trim (%) | −7.38 to +7.55 | −9.61 to +9.04 | ±18.8 |
+| Differential output offset, no light (mV) | −11.2 to +17.3 | −19.4 to +14.1 | none |
+
+### 3.4 Drawn core
+
+The core (input pair, drain loads, feedback resistors, stage 2) is drawn by `layout/core.tcl` in Magic, with common-centroid pairs and mirror-image input and drain wires. signoff/bunta_core.toml ends SIGNOFF PASS on it, with the figures below.
+
+| Figure | Value |
+|---|---|
+| Area | 6221 µm² |
+| Extracted wiring | 632 fF |
+| DRC (KLayout and Magic) | no violation |
+| LVS | 13 devices and 14 ports match |
+| Bandwidth on the extracted core | 131.6 to 160.7 MHz over the five corners |
+
+The core is rendered below.
+
+![Drawn core](doc/layout_core.png)
+
+### 3.5 Planted faults
+
+Both planted faults of signoff/bunta.toml were caught in the same run. A dead constant-gm start-up device (tests/faults/dead_startup.patch) pushed the start-up past 10 µs at four of the five corners (1020 µs at tt). The inn and fbn routes drawn unmirrored through the supply ring (tests/faults/unmirrored_inn.patch), about 300 fF more than inp, took the extracted CMRR to 24.1 to 24.6 dB over all 30 samples. The faulty core passed DRC and LVS when signoff/bunta_core.toml was run on a patched copy outside CI.
+
+### 3.6 Not yet built
+
+The model's bandwidth agreement, the sensitivity stretch row, the model's fault, the eye record and the datasheet wait for the real-number model, and stand in `signoff/pending`.
 
 ## 4 Use
 
-`make sim` runs the ac, noise, loop and step benches through `signoff sim` at one process, supply and temperature.
+`make sim` draws the core and runs the ac, noise, loop and step benches through `signoff sim` at one process, supply and temperature, with the core extracted.
 
 ```
 make sim CORNER=ss VDD=1.62 TEMP=125
 ```
+
+`make layout` draws the core into build/gds and runs `signoff run signoff/bunta_core.toml` (DRC, LVS, extraction and its bandwidth row). `make pex CORNER=...` extracts the core and runs the ac, noise, loop and cmrr benches on the extracted core. `make draw` draws without sign-off, and `make layout-png` renders doc/layout_core.png.
 
 `make test` runs the tcltest cases in `tests/` and then `signoff run` on every configuration in `signoff/`.
 
@@ -90,8 +156,8 @@ make sim CORNER=ss VDD=1.62 TEMP=125
 make test
 ```
 
-`make trim DIE=tt|ss|ff` runs the Tcl production tester on a simulated die at 27 C and prints the codes and the replica reading. `make slope-table` runs the tempco bench at tt, ss_cold and ff_cold and writes `benches/slope_table.inc`. `make blocks` runs the block benches alone.
+`make trim DIE=tt|ss|ff|ss_lowpoly|ff_highpoly` runs the Tcl production tester on a simulated die at 27 C and prints the codes and the replica reading, and refuses a die that no magnitude code brings within half a step of the target. `make slope-table` runs the tempco bench at tt, ss_cold and ff_cold and writes `benches/slope_table.inc`. `make blocks` runs the block benches alone.
 
 ## 5 Tools
 
-The project needs ngspice 45, the sky130A kit under `PDK_ROOT`, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine. `.ci/run` installs the Debian packages it uses and then runs `make test`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the items in `signoff/pending` (the drawn core, the model, the eye and the datasheet) are not built yet.
+The project needs ngspice 45, Magic, netgen and KLayout, the sky130A kit under `PDK_ROOT`, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine. `make layout-png` also needs a Python with KLayout's module, taken from `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and then runs `make test`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, because the items in `signoff/pending` (the model, its fault, the eye and the datasheet) are not built yet.
