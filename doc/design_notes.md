@@ -162,6 +162,10 @@ The CMFB amplifier's standard-Vt pMOS pair needed a VSG near 1.1 V at ss and −
 
 Once the core's estimates were scaled to zero for the extracted core, the routes between the cells, which are not drawn, had no load at all. The estimates are now split into routes between the cells, present in every configuration, and the core's own wires, which extraction replaces. The core's estimates keep the couplings that act across a gain (d1 to its own input, g2 to its stage-2 drain, and between the two halves) as couplings, since lumping them to vss read about 2 % of bandwidth high against the extracted core.
 
+### 2.29 Start-up cases that the benches cannot show
+
+With the gate of the VSG/R cell's start-up device tied to vss, the startup bench still passes at tt, ss_cold and ff_hot, and a cell held off for 20 µs and then released restarts from leakage within 80 µs. The kit's models give that cell no stable zero state, so its start-up device cannot be shown to be needed, and the planted start-up fault is aimed at the constant-gm cell instead. That fault self-starts at ff_hot (2.7 µs) and is caught at the other four corners. On a 1 µs supply ramp at tt, VOCM overshoots to about 1.0 V for a few hundred nanoseconds before the bandgap loop settles, and the output common mode settles within the 2 % band of the startup row in 1.5 µs.
+
 ## 3 Slope table
 
 `make slope-table` was run once outside CI at commit 36a18eb, and its table is committed in fb84a0f. It runs the tempco bench at tt, ss_cold and ff_cold, and picks for each die the code whose 50 C bandwidth slope lies nearest zero. The table holds code 4 for all three readings (R0 = 72.69, 88.43 and 114.57 µA).
