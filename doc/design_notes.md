@@ -164,7 +164,7 @@ Once the core's estimates were scaled to zero for the extracted core, the routes
 
 ### 2.29 Start-up cases that the benches cannot show
 
-With the gate of the VSG/R cell's start-up device tied to vss, the startup bench still passes at tt, ss_cold and ff_hot, and a cell held off for 20 µs and then released restarts from leakage within 80 µs. The kit's models give that cell no stable zero state, so its start-up device cannot be shown to be needed, and the planted start-up fault is aimed at the constant-gm cell instead. That fault self-starts at ff_hot (2.7 µs) and is caught at the other four corners. On a 1 µs supply ramp at tt, VOCM overshoots to about 1.0 V for a few hundred nanoseconds before the bandgap loop settles, and the output common mode settles within the 2 % band of the startup row in 1.5 µs.
+With the gate of the VSG/R cell's start-up device tied to vss, the startup bench still passes at tt, ss_cold and ff_hot, and a cell held off for 20 µs and then released restarts from leakage within 80 µs. The kit's models give that cell no stable zero state, so its start-up device cannot be shown to be needed, and the planted start-up fault is aimed at the constant-gm cell instead. That fault self-starts at ff_hot (2.7 µs) and is caught at the other four corners. On a 1 µs supply ramp at tt, VOCM peaks at about 1.0 V, 0.4 µs after the end of the ramp, before the bandgap loop settles, and the output common mode is inside the 2 % band of the startup row 1.5 µs after the ramp.
 
 ## 3 Slope table
 
