@@ -38,6 +38,9 @@ help:
 	@echo "make layout                                          draw the core, then DRC, LVS and its extracted row"
 	@echo "make pex CORNER=tt|ss|ff                             extract the core, then the post-layout benches"
 	@echo "make layout-png                                      render the drawn core into doc/layout_core.png"
+	@echo "make model CORNER=tt|ss|ff [VDD=volts] [TEMP=celsius] real-number model parameters into build/model"
+	@echo "make eye                                             PRBS7 eye record of the model, doc/eye_record.md"
+	@echo "make plots                                           datasheet plots into doc/"
 	@echo "make test                                            tcltest, then signoff run on every configuration"
 
 # ----------------------------------------------------------------------
@@ -82,7 +85,7 @@ slope-table: check-kit
 # Tests
 # ----------------------------------------------------------------------
 
-test: tcltest signoff
+test: tcltest model-test signoff
 
 tcltest:
 	$(TCLSH) tests/all.tcl
@@ -123,3 +126,72 @@ pex: draw check-corner
 
 layout-png: draw
 	$(PYTHON) layout/render.py build/gds/bunta_core.gds doc/layout_core.png
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+
+GNUPLOT      ?= gnuplot
+PLOT_CONFIG  ?= $(CONFIG)
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PLOT_RUNS    := $(foreach corner,$(PLOT_CORNERS),ac:$(corner)) bw_temp:tt \
+                $(foreach corner,$(PLOT_CORNERS),noise:$(corner))
+PLOT_FIGURES := ac bw_temp noise
+
+# signoff names a configuration's run folders after its top-level name
+# key, or else after its file. Top-level keys stand ahead of the first
+# table, where [[cell]] and [[bench]] have names of their own.
+PLOT_NAME = $(or $(shell sed -n -e '/^\[/q' -e 's/^name *= *"\([^"]*\)".*/\1/p' $(PLOT_CONFIG)),$(basename $(notdir $(PLOT_CONFIG))))
+
+.PHONY: plots
+
+# Each deck writes its curve into its own run folder. The old curve is
+# removed before the run and the new one copied out after it, so a run
+# that fails stops the target before a stale curve can be drawn.
+plots: layout-png eye
+	@mkdir -p build/plots
+	@rm -f build/plots/*.dat
+	@set -e; for run in $(PLOT_RUNS); do \
+	  bench=plot_$${run%%:*}; corner=$${run#*:}; \
+	  folder=build/signoff/$(PLOT_NAME).sim.$$bench/spec/$$bench/$$corner; \
+	  rm -f $$folder/$$bench.dat; \
+	  $(SIGNOFF) sim $(PLOT_CONFIG) $$bench --corner $$corner; \
+	  test -s $$folder/$$bench.dat || { echo "error: $$bench wrote no curve at $$corner, see $$folder/run.log" >&2; exit 1; }; \
+	  cp $$folder/$$bench.dat build/plots/$${run%%:*}_$$corner.dat; \
+	done
+	@set -e; for figure in $(PLOT_FIGURES); do \
+	  $(GNUPLOT) doc/plots/$$figure.gp; \
+	done
+
+# ----------------------------------------------------------------------
+# Model and eye
+# ----------------------------------------------------------------------
+
+IVERILOG     ?= iverilog
+VVP          ?= vvp
+MODEL_TEST   := build/model_test
+
+.PHONY: model model-test eye
+
+# signoff empties the bench's folder before each run, so the one run
+# folder left is this corner's, whatever it names the supply and
+# temperature.
+model: check-corner draw
+	$(SIGNOFF) sim $(CONFIG) model --corner $(BASE) --at vdd=$(VDD) --at temp=$(TEMP)
+	@mkdir -p build/model/$(CORNER)
+	@set -e; folder=$$(ls -d build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model/$(BASE)_*); \
+	  cp $$folder/bunta_params.svh $$folder/model_figures.txt build/model/$(CORNER)/; \
+	  echo "model parameters and figures in build/model/$(CORNER)"
+
+# The model's own testbenches run on the hand-written parameters, which
+# iverilog finds under the name the model bench writes.
+model-test:
+	@mkdir -p $(MODEL_TEST)
+	cp tests/cases/model_params.svh $(MODEL_TEST)/bunta_params.svh
+	$(IVERILOG) -g2012 -I $(MODEL_TEST) -o $(MODEL_TEST)/bunta_tb.vvp model/section.sv model/bunta_tb.sv model/bunta.sv
+	$(VVP) -n $(MODEL_TEST)/bunta_tb.vvp
+	$(IVERILOG) -g2012 -o $(MODEL_TEST)/reference_receiver_tb.vvp model/section.sv model/reference_receiver_tb.sv model/reference_receiver.sv
+	$(VVP) -n $(MODEL_TEST)/reference_receiver_tb.vvp
+
+eye: check-kit
+	$(TCLSH) tcl/eye.tcl

@@ -1,0 +1,798 @@
+# ----------------------------------------------------------------------
+# model.tcl  builder and bench of the real-number model
+# ----------------------------------------------------------------------
+
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pi   [expr {acos(-1.0)}]
+
+    # sensitivity
+    variable q_target     7.03
+    variable extinction   [expr {10.0 ** 0.6}]
+    variable responsivity 0.3
+
+    # reference receiver
+    variable receiver_hz  112.5e6
+
+    # fit bands
+    variable fit_low_hz     1.0e6
+    variable stage1_fit_db  10.0
+    variable stage2_fit_hz  2.0e9
+    variable noise_band_hz  {1.0e7 1.0e9}
+    variable noise_edge_hz  1.0e8
+    variable band_low_hz    1.0e4
+    variable band_high_hz   1.0e10
+
+    # Icarus runs
+    variable step_ps        10.0
+    variable impulse_amps   1.0e-6
+    variable noise_steps    1000000
+    variable noise_seed     7
+
+    variable cells {bunta_core bunta_follower bunta_cmfb bunta_bias bunta_tail}
+}
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+# Every row must hold exactly the expected count of plain numbers, so a
+# truncated or garbled ngspice table stops the build.
+proc model::read_table {path columns} {
+    if {![file isfile $path]} {
+        error "ngspice table '$path' is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "'$path' line $line_number has [llength $fields] columns, expected $columns"
+        }
+        lappend rows [measure::numbers $fields "'$path' line $line_number"]
+    }
+    if {[llength $rows] < 2} {
+        error "ngspice table '$path' holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+# wrdata repeats the frequency ahead of each complex vector.
+proc model::ac_transfers {rows} {
+    set result [dict create frequency {} d1 {} g2 {} out {}]
+    set previous 0.0
+    foreach row $rows {
+        lassign $row frequency d1_re d1_im check_g2 g2_re g2_im check_out out_re out_im
+        if {$check_g2 != $frequency || $check_out != $frequency} {
+            error "ac table rows do not share one frequency at $frequency"
+        }
+        if {$frequency <= $previous} {
+            error "ac table frequencies must rise, got $frequency after $previous"
+        }
+        set previous $frequency
+        dict lappend result frequency $frequency
+        dict lappend result d1  [list $d1_re $d1_im]
+        dict lappend result g2  [list $g2_re $g2_im]
+        dict lappend result out [list $out_re $out_im]
+    }
+    return $result
+}
+
+# The midband is taken at 1 MHz, as in the ac bench.
+proc model::from_frequency {transfers low} {
+    set result [dict create frequency {} d1 {} g2 {} out {}]
+    foreach f [dict get $transfers frequency] d1 [dict get $transfers d1] \
+            g2 [dict get $transfers g2] out [dict get $transfers out] {
+        if {$f < $low * 0.999} {
+            continue
+        }
+        dict lappend result frequency $f
+        dict lappend result d1 $d1
+        dict lappend result g2 $g2
+        dict lappend result out $out
+    }
+    if {[llength [dict get $result frequency]] < 4} {
+        error "the ac table holds too few points above $low Hz"
+    }
+    return $result
+}
+
+proc model::spectrum {rows} {
+    set frequencies {}
+    set densities {}
+    set previous 0.0
+    foreach row $rows {
+        lassign $row frequency density
+        if {$frequency <= $previous} {
+            error "noise table frequencies must rise, got $frequency after $previous"
+        }
+        if {$density < 0.0} {
+            error "noise density is negative at $frequency Hz"
+        }
+        set previous $frequency
+        lappend frequencies $frequency
+        lappend densities $density
+    }
+    return [list $frequencies $densities]
+}
+
+# ----------------------------------------------------------------------
+# Complex numbers and small systems
+# ----------------------------------------------------------------------
+
+proc model::cabs {z} {
+    lassign $z re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc model::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0.0} {
+        error "division by a zero complex number"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# Normal equations of a weighted least-squares problem, solved by
+# Gaussian elimination with partial pivoting.
+proc model::least_squares {equations unknowns} {
+    for {set i 0} {$i < $unknowns} {incr i} {
+        for {set j 0} {$j <= $unknowns} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    foreach equation $equations {
+        set row [lrange $equation 0 end-1]
+        set value [lindex $equation end]
+        for {set i 0} {$i < $unknowns} {incr i} {
+            set ri [lindex $row $i]
+            for {set j 0} {$j < $unknowns} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + $ri * [lindex $row $j]}]
+            }
+            set normal($i,$unknowns) [expr {$normal($i,$unknowns) + $ri * $value}]
+        }
+    }
+
+    for {set k 0} {$k < $unknowns} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $unknowns} {incr i} {
+            if {abs($normal($i,$k)) > abs($normal($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($normal($pivot,$k)) < 1e-300} {
+            error "the fit is singular, the data cannot separate its unknowns"
+        }
+        for {set j 0} {$j <= $unknowns} {incr j} {
+            set swap $normal($k,$j)
+            set normal($k,$j) $normal($pivot,$j)
+            set normal($pivot,$j) $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $unknowns} {incr i} {
+            set factor [expr {$normal($i,$k) / $normal($k,$k)}]
+            for {set j $k} {$j <= $unknowns} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($k,$j)}]
+            }
+        }
+    }
+
+    set solution [lrepeat $unknowns 0.0]
+    for {set i [expr {$unknowns - 1}]} {$i >= 0} {incr i -1} {
+        set sum $normal($i,$unknowns)
+        for {set j [expr {$i + 1}]} {$j < $unknowns} {incr j} {
+            set sum [expr {$sum - $normal($i,$j) * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / $normal($i,$i)}]
+    }
+    return $solution
+}
+
+# ----------------------------------------------------------------------
+# Pole fits
+# ----------------------------------------------------------------------
+# H(s) = K / (1 + a1 s + a2 s^2) is linear in K, a1 and a2 once both sides
+# are multiplied by the denominator (Levy). Each pass weights a point by
+# the last denominator and by 1/|H| (Sanathanan-Koerner), so that the
+# error is relative and the top of the band counts as much as the bottom.
+# Frequencies are scaled to 100 MHz to keep the normal equations sound.
+
+proc model::check_response {frequencies response} {
+    if {[llength $frequencies] != [llength $response]} {
+        error "response has [llength $frequencies] frequencies and [llength $response] values"
+    }
+    if {[llength $frequencies] < 4} {
+        error "a pole fit needs at least 4 points, got [llength $frequencies]"
+    }
+    foreach value $response {
+        if {[cabs $value] == 0.0} {
+            error "response is zero at a fitted point"
+        }
+    }
+}
+
+proc model::fit_two_pole {frequencies response} {
+    variable pi
+    check_response $frequencies $response
+    set scale [expr {2.0 * $pi * 1e8}]
+
+    set a1 0.0
+    set a2 0.0
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set equations {}
+        foreach f $frequencies h $response {
+            lassign $h hr hi
+            set u [expr {2.0 * $pi * $f / $scale}]
+            set dr [expr {1.0 - $a2 * $u * $u}]
+            set di [expr {$a1 * $u}]
+            set weight [expr {1.0 / (hypot($dr, $di) * hypot($hr, $hi))}]
+            lappend equations [list $weight [expr {$weight * $u * $hi}] [expr {$weight * $u * $u * $hr}] [expr {$weight * $hr}]]
+            lappend equations [list 0.0 [expr {-$weight * $u * $hr}] [expr {$weight * $u * $u * $hi}] [expr {$weight * $hi}]]
+        }
+        lassign [least_squares $equations 3] gain a1 a2
+    }
+    if {$gain <= 0.0 || $a1 <= 0.0 || $a2 <= 0.0} {
+        error [format "the two-pole fit is not a stable low pass (K %.4g, a1 %.4g, a2 %.4g)" $gain $a1 $a2]
+    }
+    set natural [expr {$scale / sqrt($a2) / (2.0 * $pi)}]
+    set quality [expr {sqrt($a2) / $a1}]
+    return [dict create gain $gain natural_hz $natural quality $quality]
+}
+
+proc model::fit_one_pole {frequencies response} {
+    variable pi
+    check_response $frequencies $response
+    set scale [expr {2.0 * $pi * 1e8}]
+
+    set a1 0.0
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set equations {}
+        foreach f $frequencies h $response {
+            lassign $h hr hi
+            set u [expr {2.0 * $pi * $f / $scale}]
+            set weight [expr {1.0 / (hypot(1.0, $a1 * $u) * hypot($hr, $hi))}]
+            lappend equations [list $weight [expr {$weight * $u * $hi}] [expr {$weight * $hr}]]
+            lappend equations [list 0.0 [expr {-$weight * $u * $hr}] [expr {$weight * $hi}]]
+        }
+        lassign [least_squares $equations 2] gain a1
+    }
+    if {$gain <= 0.0 || $a1 <= 0.0} {
+        error [format "the one-pole fit is not a stable low pass (K %.4g, a1 %.4g)" $gain $a1]
+    }
+    return [dict create gain $gain pole_hz [expr {$scale / $a1 / (2.0 * $pi)}]]
+}
+
+# points from the lowest frequency up to a limit
+proc model::band_below {frequencies response limit} {
+    set kept_f {}
+    set kept_h {}
+    foreach f $frequencies h $response {
+        if {$f > $limit} {
+            break
+        }
+        lappend kept_f $f
+        lappend kept_h $h
+    }
+    return [list $kept_f $kept_h]
+}
+
+# The stage-1 fit runs down to where the response has fallen by
+# stage1_fit_db, which spans the poles without reaching the follower's.
+proc model::stage1_band {frequencies response} {
+    variable stage1_fit_db
+    set reference [cabs [lindex $response 0]]
+    set limit [expr {$reference * 10.0 ** (-$stage1_fit_db / 20.0)}]
+    set kept_f {}
+    set kept_h {}
+    foreach f $frequencies h $response {
+        lappend kept_f $f
+        lappend kept_h $h
+        if {[cabs $h] < $limit} {
+            return [list $kept_f $kept_h]
+        }
+    }
+    error [format "the stage-1 response never falls %.0f dB in the sweep" $stage1_fit_db]
+}
+
+# ----------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------
+
+# Input current density of stage 1 as in^2 + c^2 f^2, with c = 2 pi Cin en,
+# fitted to squared densities with relative weights over the band where
+# flicker noise has died out and the higher poles have not yet come in.
+proc model::fit_input_noise {frequencies densities} {
+    variable noise_band_hz
+    lassign $noise_band_hz low high
+    set equations {}
+    foreach f $frequencies density $densities {
+        if {$f < $low || $f > $high} {
+            continue
+        }
+        set power [expr {$density * $density}]
+        if {$power <= 0.0} {
+            error "input noise density is zero at $f Hz"
+        }
+        set u [expr {$f / 1e9}]
+        lappend equations [list [expr {1.0 / $power}] [expr {$u * $u / $power}] 1.0]
+    }
+    if {[llength $equations] < 4} {
+        error "too few noise points between $low and $high Hz"
+    }
+    lassign [least_squares $equations 2] white slope
+    if {$white <= 0.0 || $slope <= 0.0} {
+        error [format "the input noise fit is not white plus f^2 (%.4g, %.4g)" $white $slope]
+    }
+    return [dict create white [expr {sqrt($white)}] slope [expr {sqrt($slope) / 1e9}]]
+}
+
+# Stage 2 carries the g2 noise through its gain and adds its own, which
+# does not correlate with it. Its own part, referred back to g2, is flat,
+# so the median over the noise band is taken.
+proc model::stage2_noise {frequencies output_density g2_density stage2_gain} {
+    variable noise_band_hz
+    lassign $noise_band_hz low high
+    set referred {}
+    foreach f $frequencies output $output_density g2 $g2_density gain $stage2_gain {
+        if {$f < $low || $f > $high} {
+            continue
+        }
+        set own [expr {$output * $output - $gain * $gain * $g2 * $g2}]
+        if {$own <= 0.0} {
+            error "output noise at $f Hz is below the g2 noise carried by stage 2"
+        }
+        lappend referred [expr {sqrt($own) / $gain}]
+    }
+    if {[llength $referred] < 3} {
+        error "too few noise points between $low and $high Hz"
+    }
+    set sorted [lsort -real $referred]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
+}
+
+# |H|^2 of the fourth-order Bessel-Thomson receiver, its -3 dB point at
+# corner_hz. The delay-normalised polynomial falls 3 dB at 2.1139 rad/s.
+proc model::receiver_power {frequency corner_hz} {
+    set w [expr {2.1139 * $frequency / $corner_hz}]
+    set w2 [expr {$w * $w}]
+    set re [expr {105.0 - 45.0 * $w2 + $w2 * $w2}]
+    set im [expr {105.0 * $w - 10.0 * $w * $w2}]
+    return [expr {105.0 * 105.0 / ($re * $re + $im * $im)}]
+}
+
+# Integral of density^2 times a weight over a log grid, by trapezoids in
+# log frequency, between low and high (grid points only).
+proc model::integrate_power {frequencies densities low high {corner_hz 0}} {
+    set total 0.0
+    set last_f ""
+    foreach f $frequencies density $densities {
+        if {$f < $low * 0.999 || $f > $high * 1.001} {
+            continue
+        }
+        set value [expr {$density * $density * $f}]
+        if {$corner_hz > 0} {
+            set value [expr {$value * [receiver_power $f $corner_hz]}]
+        }
+        if {$last_f ne ""} {
+            set total [expr {$total + 0.5 * ($value + $last_value) * log($f / $last_f)}]
+        }
+        set last_f $f
+        set last_value $value
+    }
+    if {$last_f eq ""} {
+        error "no noise points between $low and $high Hz"
+    }
+    return $total
+}
+
+# ----------------------------------------------------------------------
+# Clipping
+# ----------------------------------------------------------------------
+
+# The smaller of the two swings is taken, and both ends of the sweep must
+# have gone flat, or the sweep never reached the limit.
+proc model::clip_level {rows} {
+    if {[llength $rows] < 5} {
+        error "the clipping sweep holds [llength $rows] points"
+    }
+    set currents {}
+    set outputs {}
+    foreach row $rows {
+        lassign $row current output
+        lappend currents $current
+        lappend outputs $output
+    }
+    set middle [expr {[llength $rows] / 2}]
+    set slope_middle [expr {([lindex $outputs [expr {$middle + 1}]] - [lindex $outputs [expr {$middle - 1}]]) /
+                            ([lindex $currents [expr {$middle + 1}]] - [lindex $currents [expr {$middle - 1}]])}]
+    foreach {a b} {0 1 end-1 end} {
+        set slope_end [expr {([lindex $outputs $b] - [lindex $outputs $a]) / ([lindex $currents $b] - [lindex $currents $a])}]
+        if {abs($slope_end) > 0.05 * abs($slope_middle)} {
+            error [format "the clipping sweep has not gone flat at its end (slope %.4g against %.4g)" $slope_end $slope_middle]
+        }
+    }
+    set highest [tcl::mathfunc::max {*}$outputs]
+    set lowest  [tcl::mathfunc::min {*}$outputs]
+    if {$highest <= 0.0 || $lowest >= 0.0} {
+        error [format "the clipping sweep does not cross zero (%.4g to %.4g V)" $lowest $highest]
+    }
+    return [expr {min($highest, -$lowest)}]
+}
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+# Returns the model's parameters and the transistors' own figures from
+# the tables of the blocks deck in folder.
+proc model::build {folder} {
+    variable band_low_hz
+    variable band_high_hz
+    variable receiver_hz
+    variable pi
+
+    variable fit_low_hz
+    set whole [ac_transfers [read_table [file join $folder model_ac.txt] 9]]
+    set ac [from_frequency $whole $fit_low_hz]
+    set frequencies [dict get $ac frequency]
+
+    # stage 1 and the follower
+    lassign [stage1_band $frequencies [dict get $ac g2]] band_f band_h
+    set stage1 [fit_two_pole $band_f $band_h]
+    set follower [expr {[cabs [lindex [dict get $ac g2] 0]] / [cabs [lindex [dict get $ac d1] 0]]}]
+
+    # stage 2, from g2 to the output
+    set stage2_response {}
+    foreach g2 [dict get $ac g2] out [dict get $ac out] {
+        lappend stage2_response [cdiv $out $g2]
+    }
+    variable stage2_fit_hz
+    lassign [band_below $frequencies $stage2_response $stage2_fit_hz] band_f band_h
+    set stage2 [fit_one_pole $band_f $band_h]
+
+    # noise of each stage
+    lassign [spectrum [read_table [file join $folder model_noise_out.txt] 2]] noise_f output_density
+    lassign [spectrum [read_table [file join $folder model_noise_g2.txt] 2]] g2_f g2_density
+    if {$noise_f ne $g2_f} {
+        error "the two noise tables are not on one frequency grid"
+    }
+    set g2_gain {}
+    set stage2_gain {}
+    foreach f $noise_f {
+        set i [nearest_point [dict get $whole frequency] $f]
+        set g2 [lindex [dict get $whole g2] $i]
+        lappend g2_gain [cabs $g2]
+        lappend stage2_gain [cabs [cdiv [lindex [dict get $whole out] $i] $g2]]
+    }
+    set input_density {}
+    foreach density $g2_density gain $g2_gain {
+        lappend input_density [expr {$density / $gain}]
+    }
+    set input_noise [fit_input_noise $noise_f $input_density]
+    set stage2_own [stage2_noise $noise_f $output_density $g2_density $stage2_gain]
+
+    set clip [clip_level [read_table [file join $folder model_clip.txt] 2]]
+
+    # Cin is the photodiode's 1 pF, so en also carries the pair's share
+    # of the input capacitance.
+    set cin 1.0e-12
+    set gain [dict get $stage1 gain]
+    set params [dict create \
+        ZT1_OHM [expr {$gain / $follower}] \
+        F1_HZ   [dict get $stage1 natural_hz] \
+        Q1      [dict get $stage1 quality] \
+        AF      $follower \
+        A2      [dict get $stage2 gain] \
+        F2_HZ   [dict get $stage2 pole_hz] \
+        VCLIP_V $clip \
+        VOCM_V  0.45 \
+        IN_A    [dict get $input_noise white] \
+        EN_V    [expr {[dict get $input_noise slope] / (2.0 * $pi * $cin)}] \
+        CIN_F   $cin \
+        EO2_V   [expr {$stage2_own * [dict get $stage2 gain]}]]
+
+    # the transistors' own figures
+    set zt_mid [cabs [lindex [dict get $ac out] 0]]
+    set zt_db [expr {20.0 * log10($zt_mid)}]
+    set magnitudes {}
+    foreach value [dict get $ac out] {
+        lappend magnitudes [cabs $value]
+    }
+    set circuit_bw [measure::bandwidth $frequencies $magnitudes linear]
+    set filtered [integrate_power $noise_f $output_density $band_low_hz $band_high_hz $receiver_hz]
+    set wide     [integrate_power $noise_f $output_density $band_low_hz $band_high_hz]
+    set circuit [dict create \
+        bw_hz            $circuit_bw \
+        zt_ohm           $zt_mid \
+        sigma_filtered_a [expr {sqrt($filtered) / $zt_mid}] \
+        sigma_wide_a     [expr {sqrt($wide) / $zt_mid}]]
+    return [dict create params $params circuit $circuit]
+}
+
+proc model::nearest_point {frequencies target} {
+    set best 0
+    set distance 1e99
+    set i 0
+    foreach f $frequencies {
+        set d [expr {abs(log($f / $target))}]
+        if {$d < $distance} {
+            set best $i
+            set distance $d
+        }
+        incr i
+    }
+    if {$distance > 0.01} {
+        error "no ac point within 1 % of the noise point at $target Hz"
+    }
+    return $best
+}
+
+proc model::write_params {params path} {
+    variable step_ps
+    set names {ZT1_OHM F1_HZ Q1 AF A2 F2_HZ VCLIP_V VOCM_V IN_A EN_V CIN_F EO2_V}
+    set lines [list \
+        "// ----------------------------------------------------------------------" \
+        "// bunta_params.svh  model parameters at $::env(SIGNOFF_CORNER)" \
+        "// ----------------------------------------------------------------------" \
+        "// Generated by tcl/model.tcl from the block simulations of this corner." \
+        "" \
+        "`define BUNTA_PARAMS \\"]
+    set items {}
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            error "parameter $name is missing"
+        }
+        lappend items [format "  .%-8s(%.6e)" $name [dict get $params $name]]
+    }
+    lappend lines "[join $items ", \\\n"]"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ----------------------------------------------------------------------
+# Model response
+# ----------------------------------------------------------------------
+
+# The impulse response sums to the transfer of the sampled model,
+# H(f) = sum y_k exp(-j 2 pi f k dt) / A.
+proc model::impulse_transfer {samples step_s amplitude frequency} {
+    variable pi
+    set w [expr {2.0 * $pi * $frequency * $step_s}]
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach y $samples {
+        set re [expr {$re + $y * cos($w * $k)}]
+        set im [expr {$im - $y * sin($w * $k)}]
+        incr k
+    }
+    return [expr {hypot($re, $im) / $amplitude}]
+}
+
+# -3 dB point by bisection on a log scale between two frequencies that
+# bracket it.
+proc model::impulse_bandwidth {samples step_s amplitude} {
+    set midband [impulse_transfer $samples $step_s $amplitude 0.0]
+    if {$midband <= 0.0} {
+        error "the model's impulse response sums to $midband"
+    }
+    set edge [expr {$midband / sqrt(2.0)}]
+    set low 1e6
+    set high 5e9
+    if {[impulse_transfer $samples $step_s $amplitude $low] < $edge} {
+        error "the model is already 3 dB down at 1 MHz"
+    }
+    if {[impulse_transfer $samples $step_s $amplitude $high] > $edge} {
+        error "the model is not 3 dB down at 5 GHz"
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[impulse_transfer $samples $step_s $amplitude $middle] > $edge} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list $midband [expr {sqrt($low * $high)}]]
+}
+
+# The model's input noise to edge_hz: its sources referred to the input by
+# its own stage-1 gain. The output pole shapes stage 2's noise and its
+# signal alike, so it drops out.
+proc model::referred_noise {params low high} {
+    variable pi
+    dict with params {}
+    set total 0.0
+    set points 2000
+    set last ""
+    for {set i 0} {$i <= $points} {incr i} {
+        set f [expr {$low * ($high / $low) ** ($i / double($points))}]
+        set w1 [expr {2.0 * $pi * $F1_HZ}]
+        set w [expr {2.0 * $pi * $f}]
+        set stage1 [expr {$ZT1_OHM * $AF * $w1 * $w1 / hypot($w1 * $w1 - $w * $w, $w * $w1 / $Q1)}]
+        set power [expr {$IN_A ** 2 + ($w * $CIN_F * $EN_V) ** 2 + ($EO2_V / ($A2 * $stage1)) ** 2}]
+        set value [expr {$power * $f}]
+        if {$last ne ""} {
+            set total [expr {$total + 0.5 * ($value + $last) * log($f / $last_f)}]
+        }
+        set last $value
+        set last_f $f
+    }
+    return [expr {sqrt($total)}]
+}
+
+proc model::sensitivity_dbm {sigma_a} {
+    variable q_target
+    variable extinction
+    variable responsivity
+    set watts [expr {$q_target * $sigma_a * ($extinction + 1.0) / ($responsivity * ($extinction - 1.0))}]
+    return [expr {10.0 * log10($watts / 1e-3)}]
+}
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+# An ngspice or vvp run that exits non-zero, or prints an error, stops
+# the bench, and its log is kept in the run folder.
+proc model::run_logged {log args} {
+    set status [catch {exec {*}$args >& $log} message options]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status != 0} {
+        error "'[lindex $args 0]' failed, see $log: [lindex [split [string trim $text] \n] end]"
+    }
+    if {[regexp -line {^(Error|ERROR|FAIL).*$} $text line]} {
+        error "'[lindex $args 0]' reported: $line"
+    }
+    return $text
+}
+
+proc model::blocks_deck {folder header netlist} {
+    variable root
+    set lines [list \
+        "* BUNTA blocks for the real-number model at $::env(SIGNOFF_CORNER)" \
+        ".include \"$header\"" \
+        ".include \"$netlist\""]
+    foreach file {spice/bunta.spice benches/fixture.inc benches/slope_table.inc
+                  benches/trim.inc benches/model/blocks.inc} {
+        lappend lines ".include \"[file join $root $file]\""
+    }
+    lappend lines ".end"
+    set path [file join $folder blocks.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    # signoff's own settings for ngspice, for this folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+    close $channel
+    return $path
+}
+
+proc model::icarus {folder top args} {
+    variable root
+    set sources {}
+    foreach file [list model/section.sv model/bunta.sv model/reference_receiver.sv model/$top.sv] {
+        lappend sources [file join $root $file]
+    }
+    set binary [file join $folder $top.vvp]
+    run_logged [file join $folder $top.compile.log] iverilog -g2012 -I $folder -o $binary {*}$sources
+    return [run_logged [file join $folder $top.log] vvp -n $binary {*}$args]
+}
+
+proc model::read_samples {path} {
+    if {![file isfile $path]} {
+        error "impulse response '$path' is missing"
+    }
+    set channel [open $path r]
+    set samples {}
+    set line_number 0
+    foreach line [split [read $channel] \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        lappend samples [measure::number $line "'$path' line $line_number"]
+    }
+    close $channel
+    if {[llength $samples] < 1000} {
+        error "impulse response '$path' holds [llength $samples] samples"
+    }
+    return $samples
+}
+
+proc model::bench {} {
+    global env
+    variable step_ps
+    variable impulse_amps
+    variable noise_steps
+    variable noise_seed
+    variable noise_edge_hz
+    variable band_low_hz
+
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set; the model bench runs under signoff"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+
+    # transistors
+    set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set old [pwd]
+    cd $folder
+    try {
+        set text [run_logged [file join $folder blocks.log] ngspice -b $deck]
+    } finally {
+        cd $old
+    }
+    set built [build $folder]
+    set params [dict get $built params]
+    set circuit [dict get $built circuit]
+    write_params $params [file join $folder bunta_params.svh]
+
+    # model, in Icarus
+    icarus $folder bunta_tb
+    set impulse_file [file join $folder impulse.txt]
+    set text [icarus $folder characterize_tb +mode=impulse +out=$impulse_file]
+    set samples [read_samples $impulse_file]
+    lassign [impulse_bandwidth $samples [expr {$step_ps * 1e-12}] $impulse_amps] zt_model bw_model
+    set text [icarus $folder characterize_tb +mode=noise +steps=$noise_steps +seed=$noise_seed]
+    set sigmas [measure::text_figures $text {sigma_out_v sigma_filtered_v} "the model's noise run"]
+    set sigma_filtered [expr {[dict get $sigmas sigma_filtered_v] / $zt_model}]
+    set sigma_wide [expr {[dict get $sigmas sigma_out_v] / $zt_model}]
+    set noise_model [referred_noise $params $band_low_hz $noise_edge_hz]
+
+    # figures
+    set circuit_bw [dict get $circuit bw_hz]
+    set circuit_sigma [dict get $circuit sigma_filtered_a]
+    set figures [list \
+        bw_mhz                   [expr {$bw_model / 1e6}] \
+        zt_dbohm                 [expr {20.0 * log10($zt_model)}] \
+        noise_na                 [expr {$noise_model * 1e9}] \
+        bw_error_pct             [expr {100.0 * abs($bw_model / $circuit_bw - 1.0)}] \
+        sigma_filtered_na        [expr {$sigma_filtered * 1e9}] \
+        sigma_wideband_na        [expr {$sigma_wide * 1e9}] \
+        sigma_error_pct          [expr {100.0 * abs($sigma_filtered / $circuit_sigma - 1.0)}] \
+        sensitivity_dbm          [sensitivity_dbm $sigma_filtered] \
+        sensitivity_wideband_dbm [sensitivity_dbm $sigma_wide] \
+        zt_filtered_ohm          $zt_model \
+        circuit_bw_mhz           [expr {$circuit_bw / 1e6}] \
+        circuit_zt_dbohm         [expr {20.0 * log10([dict get $circuit zt_ohm])}] \
+        circuit_sigma_filtered_na [expr {$circuit_sigma * 1e9}] \
+        circuit_sigma_wideband_na [expr {[dict get $circuit sigma_wide_a] * 1e9}]]
+    foreach {name value} $params {
+        lappend figures [string tolower $name] $value
+    }
+
+    set channel [open [file join $folder model_figures.txt] w]
+    foreach {name value} $figures {
+        puts $channel [format "%s = %.6g" $name $value]
+        puts [format "%s = %.6g" $name $value]
+    }
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::bench} message]} {
+        puts stderr "Error: $message"
+        exit 1
+    }
+}

@@ -42,6 +42,10 @@ The magnitude DAC has 4 fixed units and binary units of 1, 2 and 4, so the tail 
 
 bunta.spice adds the core's estimated wire loads on its ten ports, scaled by the parameter core_wires that each configuration sets. The estimates are the drawn core's extracted port capacitances, rounded. signoff/bunta_schematic.toml sets core_wires to 1 and simulates every cell from its schematic, at the locked corners and the twelve crossings. signoff/bunta.toml sets it to 0 and simulates the extracted core with the other four cells from their schematics. signoff/bunta_core.toml signs off the drawn core alone.
 
+### 1.8 Model blocks probed in the trimmed circuit
+
+The model's stage transfers are taken inside the whole trimmed circuit, from the photocurrent to g2 and from g2 to the output as the ratio of the two node voltages, so each stage sees its real load, bias and common-mode loop. Stage 2 is driven from g2 alone, so the ratio is its own transfer. The assembled model is compared with the circuit's response from the photocurrent to the output, which no fit uses. The fits are Levy's linear least squares with Sanathanan-Koerner weights, which return a known two-pole or one-pole response exactly.
+
 ## 2 Failures and fixes
 
 ### 2.1 The kit's mult parameter
@@ -144,7 +148,7 @@ LVS failed with RF at 25.4 µm in the schematic against 23.8 µm in the layout, 
 
 ### 2.24 A capacitance slip that a row can see
 
-A plain misrouted wire adds only about 0.1 fF per µm, too little for the cmrr row at a plausible length. The core has a vss metal1 and vdd metal3 ring whose metal2 track is empty, and a wire there gets about 1 fF per µm, so the planted unmirrored route of inn and fbn carries about 290 fF more than inp.
+A plain misrouted wire adds only about 0.1 fF per µm, too little for the cmrr row at a plausible length. The core has a vss metal1 and vdd metal3 ring whose metal2 track is empty, and a wire there gets about 1 fF per µm, so the planted unmirrored route of inn and fbn carries about 300 fF more than inp (357.6 fF on inn and fbn against 55.5 fF on inp and fbp in the extraction of the CI run at commit 5469a51).
 
 ### 2.25 Transimpedance and M2 at fast, 1.62 V and 125 C
 
@@ -165,6 +169,34 @@ Once the core's estimates were scaled to zero for the extracted core, the routes
 ### 2.29 Start-up cases that the benches cannot show
 
 With the gate of the VSG/R cell's start-up device tied to vss, the startup bench still passes at tt, ss_cold and ff_hot, and a cell held off for 20 µs and then released restarts from leakage within 80 µs. The kit's models give that cell no stable zero state, so its start-up device cannot be shown to be needed, and the planted start-up fault is aimed at the constant-gm cell instead. That fault self-starts at ff_hot (2.7 µs) and is caught at the other four corners. On a 1 µs supply ramp at tt, VOCM peaks at about 1.0 V, 0.4 µs after the end of the ramp, before the bandgap loop settles, and the output common mode is inside the 2 % band of the startup row 1.5 µs after the ramp.
+
+### 2.30 Euler step in the model
+
+A forward or semi-implicit Euler step of the model's two-pole stage moves the damping of its poles by about ω·dt, 1 to 4 % at a 10 ps step, which is too close to the 1 % gain check of the model's testbench and uses up part of the 10 % bandwidth agreement. Each section is now stepped exactly for an input held over the step, from the matrix exponential worked out at start-up. The impulse response then matches the analytic |H| within 1e-7 at 1 GHz, for Q1 above and below 0.5.
+
+### 2.31 Include search in Icarus
+
+Icarus looks for an `include` file beside the including file only with `-grelative-include`, so a shared include of the section step would have broken the compile line of the model bench. Each module holds its own copy of the step task.
+
+### 2.32 Seed of the model's noise
+
+Parameters are fixed at compile time, but the model bench and the eye pass their seed with `+seed` at run time. The testbenches write it into the model's seed variable just after every initial block has run.
+
+### 2.33 Length of the eye record
+
+`$dist_normal` costs about 2.5 µs a call in Icarus 13, and the model draws three a step, so 10⁵ bits at a 10 ps step would take about 17 minutes a record. The eye runs at 41.667 ps, 160 steps a bit, where the exact section step holds the transfer, and the sampled noise density stays within 1.1 % up to 1 GHz. The four records of `make eye` run side by side and take about 5 minutes.
+
+### 2.34 Flicker noise in the model
+
+The model's input current noise is white, and the transistors' noise rises below about 10 MHz with the flicker noise of the pair, to about 25 pA/√Hz at 10 kHz. The fit of the white part and the f² part is therefore taken from 10 MHz to 1 GHz. Below 10 MHz the model reads low, so its noise to 100 MHz is about 1 nA under the transistors' (43.3 against 44.3 nA at tt). After the reference receiver the filtered σ of model and transistors still agree within 1 % at the five locked corners, in the model bench runs on the extracted core before the CI run.
+
+### 2.35 Noise of stage 2 taken apart from stage 1
+
+Stage 2's own noise is what the output carries beyond the g2 noise passed through the stage-2 gain, So² − |H2|²·Sg2², so it needs no bench with g2 held by an ideal source. Referred back to g2 it is flat at 2.8 nV/√Hz at tt from 10 MHz to 3 GHz, and the median over 10 MHz to 1 GHz is taken. Above about 3 GHz the stage-2 transfer flattens at 0.37 V/V through the gate-drain capacitance of M2, which the one-pole form leaves out. This part lies far above the reference receiver.
+
+### 2.36 Curve benches in ngspice
+
+In a control block, `compose v values -40 -25 -10` reads its list as one expression and made a single value of −75, and `wrdata` refused columns of different lengths and wrote no file. The temperatures of the curve bench are built as `15*vector(12) - 40`. `meas` fails on the spectrum of `.noise`, so the noise curve bench reads the spectrum with an index loop over `frequency` after `setplot previous`. gnuplot only warns about a missing data file, and `set output` empties the PNG before a later error, so each plot script counts the rows of every file with `stats` and stops before it opens the PNG.
 
 ## 3 Slope table
 
