@@ -303,8 +303,15 @@ and the bits are decided at the midpoint of the two means."] " "] ""
             lappend notes [shortfall_sentence $row]
         }
     }
+    set largest 0.0
+    foreach row $rows {
+        set largest [expr {max($largest, abs([dict get $row q_measured] / [dict get $row q_estimated] - 1.0))}]
+    }
     if {[llength $notes] > 0} {
         lappend lines [join $notes " "] ""
+    } else {
+        lappend lines [format "Every measured Q lies within %.1f %% of its estimate, inside the %.0f %% that the record allows." \
+            [expr {100.0 * $largest}] [expr {100.0 * $tolerance}]] ""
     }
     lappend lines {![Eye at tt at the sensitivity level](eye.png)} ""
     return [join $lines \n]

@@ -402,8 +402,9 @@ proc model::integrate_power {frequencies densities low high {corner_hz 0}} {
 # Clipping
 # ----------------------------------------------------------------------
 
-# The smaller of the two swings is taken, and both ends of the sweep must
-# have gone flat, or the sweep never reached the limit.
+# The smaller of the two peak swings is taken. Both ends of the sweep
+# must have stopped rising, or the sweep never reached the limit. Past
+# the limit the output may droop back a little as stage 1 saturates too.
 proc model::clip_level {rows} {
     if {[llength $rows] < 5} {
         error "the clipping sweep holds [llength $rows] points"
@@ -420,8 +421,8 @@ proc model::clip_level {rows} {
                             ([lindex $currents [expr {$middle + 1}]] - [lindex $currents [expr {$middle - 1}]])}]
     foreach {a b} {0 1 end-1 end} {
         set slope_end [expr {([lindex $outputs $b] - [lindex $outputs $a]) / ([lindex $currents $b] - [lindex $currents $a])}]
-        if {abs($slope_end) > 0.05 * abs($slope_middle)} {
-            error [format "the clipping sweep has not gone flat at its end (slope %.4g against %.4g)" $slope_end $slope_middle]
+        if {$slope_end * $slope_middle > 0.0 && abs($slope_end) > 0.05 * abs($slope_middle)} {
+            error [format "the clipping sweep is still rising at its end (slope %.4g against %.4g)" $slope_end $slope_middle]
         }
     }
     set highest [tcl::mathfunc::max {*}$outputs]

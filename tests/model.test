@@ -205,9 +205,25 @@ test model-3.2 {the lower swing is taken when the low side is larger} -body {
     format %.3f [model::clip_level [clip_rows 0.85 0.90]]
 } -result {0.850}
 
-test model-3.3 {a sweep that has not gone flat fails} -body {
+test model-3.3 {a sweep still rising at its ends fails} -body {
     model::clip_level [clip_rows 5.0 5.0]
-} -returnCodes error -match glob -result {the clipping sweep has not gone flat*}
+} -returnCodes error -match glob -result {the clipping sweep is still rising at its end*}
+
+# saturated, then drooping by 10 mV every 10 uA
+test model-3.4 {a sweep that droops past its peaks gives the smaller peak} -body {
+    set rows {}
+    for {set i -40} {$i <= 40} {incr i} {
+        set current [expr {$i * 1e-5}]
+        set output [expr {7000.0 * $current}]
+        if {$output > 0.84} {
+            set output [expr {0.84 - 1000.0 * ($current - 0.84 / 7000.0)}]
+        } elseif {$output < -0.77} {
+            set output [expr {-0.77 - 1000.0 * ($current + 0.77 / 7000.0)}]
+        }
+        lappend rows [list $current $output]
+    }
+    format %.3f [model::clip_level $rows]
+} -result {0.770}
 
 # ----------------------------------------------------------------------
 # Tables from ngspice

@@ -156,8 +156,16 @@ make sim CORNER=ss VDD=1.62 TEMP=125
 make test
 ```
 
+`make model` runs the model bench through `signoff sim` at one process, supply and temperature, with the core extracted. The bench trims the circuit, simulates its blocks, fits the real-number model `model/bunta.sv` to them, runs the model and its self-checking testbench in Icarus Verilog, and compares it with the whole circuit. The parameters are left in `build/model/CORNER/bunta_params.svh`, with the figures in `model_figures.txt` beside them. A testbench compiles the model with `iverilog -g2012 -I build/model/CORNER model/section.sv model/bunta.sv ...` and instantiates it as `bunta #(`BUNTA_PARAMS) dut (...)`.
+
+```
+make model CORNER=ss VDD=1.62 TEMP=125
+```
+
+`make eye` runs the model bench at the five locked corners, then PRBS7 records of 10⁵ bits at 150 Mb/s through the model and the reference receiver at tt and at the corner of worst sensitivity, each at the sensitivity level and 3 dB above it. It writes `doc/eye_record.md` and `doc/eye.png` and takes about 10 minutes. `make plots` runs the curve benches and draws `doc/plot_ac.png`, `doc/plot_bw_temp.png` and `doc/plot_noise.png` with gnuplot, together with the eye and the core layout. `make model-test` runs the model's testbenches on a hand-written parameter set, and `make test` runs it too.
+
 `make trim DIE=tt|ss|ff|ss_lowpoly|ff_highpoly` runs the Tcl production tester on a simulated die at 27 C and prints the codes and the replica reading, and refuses a die that no magnitude code brings within half a step of the target. `make slope-table` runs the tempco bench at tt, ss_cold and ff_cold and writes `benches/slope_table.inc`. `make blocks` runs the block benches alone.
 
 ## 5 Tools
 
-The project needs ngspice 45, Magic, netgen and KLayout, the sky130A kit under `PDK_ROOT`, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine. `make layout-png` also needs a Python with KLayout's module, taken from `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and then runs `make test`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, because the items in `signoff/pending` (the model, its fault, the eye and the datasheet) are not built yet.
+The project needs ngspice 45, Magic, netgen and KLayout, Icarus Verilog 13, the sky130A kit under `PDK_ROOT`, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine. `make layout-png` also needs a Python with KLayout's module, taken from `PYTHON_EXE`, and `make plots` and `make eye` draw with gnuplot (Debian's gnuplot-nox). `.ci/run` installs the Debian packages it uses and then runs `make test`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, because the items in `signoff/pending` (the model, its fault, the eye and the datasheet) are not built yet.
