@@ -4,7 +4,7 @@
 
 A PRBS7 record at 150 Mb/s ran through the model and the fourth-order Bessel-Thomson reference receiver at 112.5 MHz, with seeded noise of the model bench's densities, at tt and at ff_hot, the corner of the worst sensitivity, each at the sensitivity level and 3 dB above it, with the parameters and figures of the model bench at that corner. The model stepped at 41.667 ps, 160 steps to the bit, and the sampling point was scanned over 160 phases across two bits after the bit's start. The estimated Q is the OMA over twice the filtered input noise σ of the model bench, and the measured Q is (mean1 − mean0)/(σ1 + σ0) at the best phase. Eye height and width are taken there from the lowest one and the highest zero, and the bits are decided at the midpoint of the two means.
 
-This record was made on 2026-12-23 from commit 0e1e3e0 with these files changed or added: tcl/model.tcl.
+This record was made on 2026-12-23 from the circuit and model of commit 3793938.
 
 | Corner | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors | Bits | Seed |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -12,5 +12,7 @@ This record was made on 2026-12-23 from commit 0e1e3e0 with these files changed 
 | tt | -24.67 | 14.03 | 13.41 | 6.43 | 0.812 | 0 | 100000 | 2 |
 | ff_hot | -26.73 | 7.03 | 6.98 | 1.62 | 0.625 | 0 | 100000 | 1 |
 | ff_hot | -23.73 | 14.03 | 13.75 | 5.95 | 0.825 | 0 | 100000 | 2 |
+
+Every measured Q lies within 4.4 % of its estimate, inside the 10 % that the record allows.
 
 ![Eye at tt at the sensitivity level](eye.png)
