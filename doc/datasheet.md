@@ -92,7 +92,7 @@ Twelve crossings add the other poly corner and the other supply end to each MOS 
 
 ### 3.2 Transfer, noise and supply
 
-The figures below come from the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
+The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
 
 | Figure | Row | Limit | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The figures below come from the CI run of 5469a51, signoff run of signoff/bunta_
 
 The tempco bench sweeps −40 to 125 C itself, so the bandwidth ratio is judged at one corner of each process and supply. The supply current is bound at typical only and excludes the replica current, which the tester supplies. The noise is the output noise of `.noise` referred to the input by |Zt(f)| at every frequency. Its band starts at 10 kHz, below which the limiting amplifier's offset loop cuts.
 
-A few further figures at tt help to place these rows. They come from the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml.
+A few further figures at tt help to place these rows. They come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
 
 | Figure | Value |
 |---|---|
@@ -120,7 +120,7 @@ A few further figures at tt help to place these rows. They come from the CI run 
 
 ### 3.3 Stability and start-up
 
-The figures below come from the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
+The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
 
 | Figure | Row | Limit | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ Start-up is shown by ramping vdd and the code pins from 0 V over 1 µs and over 
 
 ### 3.4 Output level and trim
 
-The figures below come from the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
+The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
 
 | Figure | Row | Limit | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The tail current limit is half the widest magnitude step (12.5 %, at code 0) plu
 
 ### 3.5 Saturation margins
 
-The margin VDS − VDSAT of each device that the worst corners squeeze is held to 50 mV. The bench probes devices by name, which extraction renumbers, so it runs on the schematic only, and a capacitance-only extraction leaves the operating point unchanged. The figures below come from the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml.
+The margin VDS − VDSAT of each device that the worst corners squeeze is held to 50 mV. The bench probes devices by name, which extraction renumbers, so it runs on the schematic only, and a capacitance-only extraction leaves the operating point unchanged. The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
 
 | Device | Row | Limit (V) | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ The margin VDS − VDSAT of each device that the worst corners squeeze is held t
 
 ### 3.6 Mismatch
 
-Thirty fixed-seed samples at tt draw from the kit's mismatch sections, and matched devices are separate instances. The figures below come from the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml, over the 30 samples.
+Thirty fixed-seed samples at tt draw from the kit's mismatch sections, and matched devices are separate instances. The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml, over the 30 samples.
 
 | Figure | Row | Limit | Set by | Schematic | Extracted core |
 |---|---|---|---|---|---|
@@ -178,7 +178,7 @@ The rejection is the differential transimpedance over the transimpedance from th
 
 ### 3.7 Crossings
 
-The poly corner moves apart from the MOS corner, and every row binds over the whole supply and temperature range, so the schematic configuration also runs every row at twelve crossings. A crossing's name gives the MOS corner, the poly corner where it differs from the locked one (ss runs with high poly and ff with low poly), the supply and the temperature. The figures below come from the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml. The smallest margin is over the six devices of section 3.5, the bandwidth ratio is taken at the cold corner of each die and supply, and the codes are magnitude / slope after trim.
+The poly corner moves apart from the MOS corner, and every row binds over the whole supply and temperature range, so the schematic configuration also runs every row at twelve crossings. A crossing's name gives the MOS corner, the poly corner where it differs from the locked one (ss runs with high poly and ff with low poly), the supply and the temperature. The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml. The smallest margin is over the six devices of section 3.5, the bandwidth ratio is taken at the cold corner of each die and supply, and the codes are magnitude / slope after trim.
 
 | Crossing | Bandwidth (MHz) | Zt (dBΩ) | Noise (nA) | PM feedback (deg) | PM CMFB (deg) | Start-up (µs) | OCM (%) | Tail (%) | Smallest margin (V) | Bandwidth ratio | Codes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -215,7 +215,7 @@ The slope table is generated by `make slope-table` from the tempco bench at tt, 
 | 88.43 | tt | 4 |
 | 114.57 | ff | 4 |
 
-The bandwidth slope at 50 C of every code at the three table dies is given below in %/K, from the tempco bench of the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml.
+The bandwidth slope at 50 C of every code at the three table dies is given below in %/K, from the tempco bench of the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
 
 | Die | R0 (µA) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -223,7 +223,7 @@ The bandwidth slope at 50 C of every code at the three table dies is given below
 | tt | 88.43 | −0.305 | −0.220 | −0.144 | −0.074 | −0.011 | +0.047 | +0.099 | +0.148 |
 | ff | 114.57 | −0.359 | −0.228 | −0.130 | −0.056 | +0.001 | +0.045 | +0.078 | +0.105 |
 
-The trim results on the five dies are given below, from the ac bench of the CI run of 5469a51, signoff run of signoff/bunta_schematic.toml.
+The trim results on the five dies are given below, from the ac bench of the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
 
 | Die | R0 (µA) | Magnitude code | Slope code | Reading after trim (µA) | Tail current after trim (mA) |
 |---|---|---|---|---|---|
@@ -264,7 +264,7 @@ The eye of the model at tt, at the sensitivity level of section 8, is drawn by `
 
 ## 6 Layout and area
 
-The core (input pair, drain loads, feedback resistors and stage 2) is drawn by `layout/core.tcl` in Magic with the kit's device generators and plain wires, and the GDS is written into build/ at every build. The other four cells are not drawn yet. The figures of the drawn core below come from the CI run of 5469a51, signoff run of signoff/bunta_core.toml. The area is reported and not bounded.
+The core (input pair, drain loads, feedback resistors and stage 2) is drawn by `layout/core.tcl` in Magic with the kit's device generators and plain wires, and the GDS is written into build/ at every build. The other four cells are not drawn yet. The figures of the drawn core below come from the CI run of 10d2c09, signoff run of signoff/bunta_core.toml. The area is reported and not bounded.
 
 | Figure | Value |
 |---|---|
@@ -286,7 +286,7 @@ The matched groups are placed common-centroid, as listed below.
 | Drain loads RDa, RDb and output loads RLa, RLb | A B pairs in the resistor row, a dummy at each end |
 | Stage 2 | M2a, M2b A B B A in one n-well on s2, M7 in its own vdd n-well beside them |
 
-The inp and inn wires and the d1p and d1n rails are mirror images about the pair's axis. The supply ring has vss on metal1 and vdd on metal3, and its metal2 track is left empty, because a wire there picks up about 1 fF per µm. The wiring capacitance of each port, summed over its capacitances to ground and to other nets, is given below, from the extracted netlist of the CI run of 5469a51, signoff run of signoff/bunta_core.toml.
+The inp and inn wires and the d1p and d1n rails are mirror images about the pair's axis. The supply ring has vss on metal1 and vdd on metal3, and its metal2 track is left empty, because a wire there picks up about 1 fF per µm. The wiring capacitance of each port, summed over its capacitances to ground and to other nets, is given below, from the extracted netlist of the CI run of 10d2c09, signoff run of signoff/bunta_core.toml.
 
 | Port | inp / inn | fbp / fbn | d1p / d1n | g2p / g2n | outp / outn | tail1 | ptail |
 |---|---|---|---|---|---|---|---|
@@ -332,24 +332,61 @@ The parameters of one corner are made by the model bench, which `make model` run
 make model CORNER=ss VDD=1.62 TEMP=125
 ```
 
-The bench trims the circuit as production does, simulates its blocks at that corner (the transfers from inp to d1, g2 and the output, `.noise` at g2 and at the output, and a large-signal sweep of stage 2), and fits them to the pole forms above. The stage-1 poles are fitted down to 10 dB below midband, the stage-2 pole up to 2 GHz, and the input noise as a white part plus an f² part between 10 MHz and 1 GHz with CIN_F at the photodiode's 1 pF. It writes the macro `BUNTA_PARAMS` into `bunta_params.svh` in its run folder under build/, together with `model_figures.txt`, then runs the model in Icarus and compares it with the transistors. A testbench includes the file and instantiates the model with the macro, as below.
+The bench trims the circuit as production does, simulates its blocks at that corner (the transfers from inp to d1, g2 and the output, `.noise` at g2 and at the output, and a large-signal sweep of stage 2), and fits them to the pole forms above. The stage-1 poles are fitted down to 10 dB below midband, the stage-2 pole up to 2 GHz, and the input noise as a white part plus an f² part between 10 MHz and 1 GHz with CIN_F at the photodiode's 1 pF. It writes the macro `BUNTA_PARAMS` into `bunta_params.svh` in its run folder, together with `model_figures.txt`, then runs the model and its testbench in Icarus and compares the model with the transistors' own AC and noise on the same netlist. `make model` copies both files into `build/model/CORNER/`. A testbench includes the file and instantiates the model with the macro, as below.
 
 ```
 `include "bunta_params.svh"
 bunta #(`BUNTA_PARAMS) dut (.inp(light), .inn(dark), .outp(outp), .outn(outn));
 ```
 
-The testbench is compiled with Icarus Verilog, with `-I` naming the folder that holds `bunta_params.svh`, as below.
+The testbench is compiled with Icarus Verilog, with `-I` naming the folder that holds `bunta_params.svh` and with `model/section.sv`, the package of the filter step, ahead of the model, as below.
 
 ```
-iverilog -g2012 -I FOLDER -o build/bunta_tb.vvp model/bunta_tb.sv model/bunta.sv
+iverilog -g2012 -I build/model/ss -o build/bunta_tb.vvp model/section.sv model/bunta_tb.sv model/bunta.sv
 vvp -n build/bunta_tb.vvp
 ```
 
-The model's bandwidth must agree with the transistors' within 10 % at every corner, by the specification's row `model_bandwidth`, which the extracted configuration holds against the extracted core and the schematic configuration against the schematic. A slip in a cell moves the model and the transistors together, so the model's own bandwidth, transimpedance and noise are also held at the specification's limits by project rows (`model_own_bandwidth` ≥ 100 MHz, `model_own_transimpedance` ≥ 72 dBΩ, `model_own_noise` ≤ 80 nA), and its filtered noise must agree with the transistors' within 10 % (`model_noise_agreement`). The model's figures at each corner are given below, from the CI run of 5469a51, signoff run of signoff/bunta.toml.
+The model's bandwidth must agree with the transistors' within 10 % at every corner, by the specification's row `model_bandwidth`, which the extracted configuration holds against the extracted core and the schematic configuration against the schematic. A slip in a cell moves the model and the transistors together, so the model's own bandwidth, transimpedance and noise are also held at the specification's limits by project rows (`model_own_bandwidth` ≥ 100 MHz, `model_own_transimpedance` ≥ 72 dBΩ, `model_own_noise` ≤ 80 nA), and its filtered noise must agree with the transistors' within 10 % (`model_noise_agreement`). The model's figures at each corner are given below, from the CI run of 10d2c09, signoff run of signoff/bunta.toml.
 
-| Corner | Model bandwidth (MHz) | Error against the extracted core (%) | Model Zt (dBΩ) | Model noise to 100 MHz (nA) | Filtered σ, model / transistors (nA) | Sensitivity (dBm) | Whole-band sensitivity (dBm) |
-|---|---|---|---|---|---|---|---|
+| Corner | Model bandwidth (MHz) | Transistors (MHz) | Error (%) | Model Zt (dBΩ) | Model noise to 100 MHz (nA) | Filtered σ, model / transistors (nA) | Sensitivity (dBm) | Whole-band sensitivity (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 143.3 | 142.6 | 0.49 | 77.77 | 43.3 | 43.7 / 43.7 | −27.67 | −24.01 |
+| ss_cold | 134.8 | 133.8 | 0.69 | 80.54 | 35.9 | 35.8 / 35.8 | −28.54 | −25.19 |
+| ss_hot | 132.5 | 131.8 | 0.48 | 78.11 | 46.6 | 46.5 / 46.3 | −27.39 | −24.07 |
+| ff_cold | 158.5 | 157.7 | 0.49 | 77.26 | 41.1 | 41.8 / 42.2 | −27.86 | −23.86 |
+| ff_hot | 161.4 | 161.1 | 0.22 | 75.04 | 53.0 | 54.2 / 54.2 | −26.73 | −22.72 |
+
+The transistors' bandwidth in this table is the model bench's own whole-circuit AC on the same netlist, taken at half power (3.01 dB), so it reads about 0.2 % above the bandwidth row of section 3.2, which the ac bench takes 3 dB down. The same figures from the schematic, at the five locked corners and the twelve crossings, are given below, from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
+
+| Corner | Model bandwidth (MHz) | Transistors (MHz) | Error (%) | Model Zt (dBΩ) | Model noise to 100 MHz (nA) | Filtered σ, model / transistors (nA) | Sensitivity (dBm) | Whole-band sensitivity (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 142.3 | 141.6 | 0.45 | 77.77 | 43.4 | 43.6 / 43.7 | −27.67 | −24.01 |
+| ss_cold | 133.8 | 132.9 | 0.66 | 80.53 | 35.9 | 35.7 / 35.8 | −28.54 | −25.19 |
+| ss_hot | 131.4 | 130.8 | 0.48 | 78.10 | 46.6 | 46.5 / 46.2 | −27.40 | −24.07 |
+| ff_cold | 157.4 | 156.8 | 0.39 | 77.27 | 41.1 | 41.8 / 42.2 | −27.86 | −23.86 |
+| ff_hot | 160.2 | 159.9 | 0.19 | 75.05 | 53.0 | 54.2 / 54.2 | −26.73 | −22.72 |
+| ss_lowpoly_1v62_cold | 139.9 | 139.2 | 0.51 | 76.93 | 42.9 | 42.9 / 43.3 | −27.75 | −23.81 |
+| ss_lowpoly_1v62_hot | 145.9 | 145.4 | 0.37 | 74.84 | 54.8 | 55.4 / 55.3 | −26.64 | −22.71 |
+| ss_lowpoly_1v98_cold | 148.2 | 147.5 | 0.48 | 77.81 | 41.8 | 42.1 / 42.5 | −27.83 | −23.88 |
+| ss_lowpoly_1v98_hot | 152.8 | 152.3 | 0.34 | 75.61 | 53.6 | 54.6 / 54.6 | −26.70 | −22.76 |
+| ss_1v98_cold | 142.2 | 141.3 | 0.58 | 81.39 | 35.1 | 35.2 / 35.3 | −28.61 | −25.24 |
+| ss_1v98_hot | 136.9 | 136.4 | 0.41 | 78.99 | 45.8 | 45.9 / 45.7 | −27.45 | −24.14 |
+| ff_highpoly_1v62_cold | 128.5 | 127.9 | 0.50 | 79.72 | 36.1 | 35.6 / 35.7 | −28.55 | −25.18 |
+| ff_highpoly_1v62_hot | 128.0 | 127.5 | 0.44 | 76.43 | 47.0 | 46.6 / 46.3 | −27.39 | −23.91 |
+| ff_highpoly_1v98_cold | 136.7 | 136.1 | 0.44 | 80.68 | 35.2 | 35.1 / 35.2 | −28.62 | −25.26 |
+| ff_highpoly_1v98_hot | 132.7 | 132.2 | 0.33 | 78.32 | 45.9 | 45.8 / 45.6 | −27.46 | −24.11 |
+| ff_1v62_cold | 148.5 | 147.9 | 0.42 | 76.31 | 42.1 | 42.5 / 42.9 | −27.79 | −23.78 |
+| ff_1v62_hot | 154.0 | 153.6 | 0.27 | 73.37 | 54.1 | 55.1 / 55.1 | −26.66 | −22.56 |
+
+The fitted parameters on the extracted core are given below, from the same run. The noise densities are one-sided, IN and EN at the input and EO2 at the output below the stage-2 pole.
+
+| Corner | ZT1 (Ω) | F1 (MHz) | Q1 | AF | A2 | F2 (MHz) | VCLIP (V) | IN (pA/√Hz) | EN (nV/√Hz) | EO2 (nV/√Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2595 | 399.8 | 0.332 | 0.877 | 3.399 | 713 | 0.869 | 3.91 | 3.60 | 9.63 |
+| ss_cold | 2892 | 367.3 | 0.340 | 0.873 | 4.217 | 634 | 0.864 | 3.27 | 3.14 | 9.08 |
+| ss_hot | 3194 | 343.8 | 0.356 | 0.861 | 2.927 | 559 | 0.826 | 4.10 | 4.28 | 11.80 |
+| ff_cold | 2120 | 468.8 | 0.314 | 0.888 | 3.875 | 929 | 0.847 | 3.79 | 2.99 | 7.93 |
+| ff_hot | 2370 | 451.5 | 0.332 | 0.874 | 2.728 | 798 | 0.867 | 4.71 | 3.94 | 10.40 |
 
 ## 8 Sensitivity and eye
 
@@ -359,7 +396,20 @@ Pavg = Q·σ·(r + 1) / (R·(r − 1))
 
 with Q = 7.03 for a bit error ratio of 10⁻¹², an extinction ratio r = 10^0.6 (6 dB) and a responsivity R = 0.3 A/W. The stretch row `sensitivity` of the specification asks for at most −27 dBm, estimated from the model's noise. The whole-band sensitivity, from the output noise with no filtering, is printed beside it as the bound for a decision circuit with no filter of its own.
 
+The sensitivity at every corner is given in the tables of section 7. On the extracted core it runs from −28.54 dBm (ss_cold) to −26.73 dBm (ff_hot), so the stretch row is met at four of the five locked corners and missed at ff_hot by 0.27 dB. On the schematic it is also missed at three crossings that are hot and fast or low-poly, down to −26.64 dBm at ss_lowpoly_1v62_hot. The filtered σ needed at ff_hot is 51.0 nA against 54.2 nA. The feedback resistors' thermal noise is a little over half of that, and a longer RF would lower it only as 1/RF while it takes the bandwidth down at once. The stretch row gates nothing and stays printed as unmet. The whole-band sensitivity, with no filter, is −25.19 to −22.72 dBm on the extracted core.
+
 `make eye` runs a PRBS7 record of at least 10⁵ bits at 150 Mb/s through the model and the same reference filter, with seeded Gaussian noise of the fitted densities. It runs at tt and at the corner of worst sensitivity, each at the sensitivity level and 3 dB above it, and scans the sampling phase for the largest measured Q. The record, with the measured Q against its estimate, the eye height and width and the bit errors, is kept in `doc/eye_record.md`, and the eye is drawn into `doc/eye.png`.
+
+The record of the model of commit 3793938 is summarised below. At each level the light is the photocurrent of that average power at 0.3 A/W and 6 dB extinction, on inp alone. The estimated Q is the OMA over twice the filtered σ of the model bench, and the measured Q is (mean1 − mean0)/(σ1 + σ0) at the best sampling phase.
+
+| Corner | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors in 10⁵ |
+|---|---|---|---|---|---|---|
+| tt | −27.67 | 7.03 | 6.89 | 1.71 | 0.625 | 0 |
+| tt | −24.67 | 14.03 | 13.41 | 6.43 | 0.812 | 0 |
+| ff_hot | −26.73 | 7.03 | 6.98 | 1.62 | 0.625 | 0 |
+| ff_hot | −23.73 | 14.03 | 13.75 | 5.95 | 0.825 | 0 |
+
+Every measured Q lies within 4.4 % of its estimate. The small shortfall is the intersymbol interference of the finite bandwidth and the reference receiver, which the estimate leaves out.
 
 ## 9 Verification
 
@@ -390,14 +440,16 @@ Each bench is a plain ngspice deck in `benches/`, except the model bench, which 
 
 The photodiodes are bench models of 1 pF each to a substrate node, with the signal current out of inp only and 0.5 ns edges. Both configurations of kind models run every row at the five locked corners, or at the corners that a row names, and the schematic configuration adds the twelve crossings. The mismatch rows `cmrr`, `ocm_mismatch` and `tail_current_mismatch` run 30 fixed-seed samples at tt in both. Each block's shortest bench was also run once outside CI at all seventeen corners, at commit 36a18eb, and no block stopped working or missed there.
 
-Three faults are planted as patches that the sign-off command applies to a copy of the project. Each patch says in its first lines that it is a deliberate test bug. They are listed below with their results in the CI run of 5469a51, signoff run of signoff/bunta.toml.
+Three faults are planted as patches that the sign-off command applies to a copy of the project. Each patch says in its first lines that it is a deliberate test bug. They are listed below with their results in the CI run of 10d2c09, signoff run of signoff/bunta.toml.
 
 | Fault | Slip | Row that catches it | Result |
 |---|---|---|---|
 | dead_startup | the constant-gm cell's start-up device never turns on | `startup` | caught at four of the five corners, no settling within the 1020 µs run at tt |
 | unmirrored_inn | inn and fbn routed the long way through the empty metal2 track of the supply ring, about 300 fF more than inp and fbp | `cmrr` on the extracted core | caught, 24.1 to 24.6 dB over all 30 samples |
-| long_feedback | every feedback segment drawn twice as long in the layout and the schematic, so RF doubles | `model_own_bandwidth` | not yet run in CI |
+| long_feedback | every feedback segment drawn twice as long in the layout and the schematic, so RF doubles | `model_own_bandwidth` | caught, model bandwidth 71.9 to 87.0 MHz over the five corners |
 
 Without its start-up device the constant-gm cell still starts at ff_hot, in 2.70 µs, so that corner alone does not catch the fault. The unmirrored core passed DRC and LVS when signoff/bunta_core.toml was run on a patched copy outside CI, so only extraction sees it. The Tcl measurement and trim code has tcltest cases in `tests/`, with its inputs in `tests/cases/`. The cases include a synthetic single-pole response of known corner, code picks with unequal inputs in both orders, and a missing ngspice result that must fail.
 
-`.ci/run` installs the Debian packages that it needs and checks for the tools, then runs `make test`, which runs the tcltest cases and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at the end. In the CI run of 5469a51 on a clean clone, 111 of 111 tcltest cases passed, signoff/bunta_core.toml ended SIGNOFF PASS, and the whole run took about 6 minutes on 8 cores. Only SIGNOFF PASS is signed off, and a row once met fails CI when it is missed.
+The model has a self-checking testbench, `model/bunta_tb.sv`, which the model bench runs at every corner on that corner's parameters. A step of photocurrent must give the model's transimpedance within 1 %, light on inp must raise outp, and any output that is not finite fails. `make model-test` runs it, and the reference receiver's own testbench, on a hand-written parameter set. The model builder in `tcl/model.tcl` has tcltest cases for its pole fits on synthetic responses of known poles, its noise split, the clipping swing with the larger side on either end, and ngspice tables that are missing, truncated or garbled, which must fail.
+
+`.ci/run` installs the Debian packages that it needs and checks for the tools, then runs `make test`, which runs the tcltest cases, the model's testbenches and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at the end. In the CI run of 10d2c09 on a clean clone with an empty HOME, 135 of 135 tcltest cases passed, both model testbenches passed, all three configurations ended SIGNOFF PASS with the three faults caught, and the whole run took 8 minutes on 8 cores. Only SIGNOFF PASS is signed off, and a row once met fails CI when it is missed. Nothing is pending. The sensitivity is a stretch row, which is printed and gates nothing, and it is missed at the corners given in section 8.

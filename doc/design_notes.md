@@ -188,7 +188,7 @@ Parameters are fixed at compile time, but the model bench and the eye pass their
 
 ### 2.34 Flicker noise in the model
 
-The model's input current noise is white, and the transistors' noise rises below about 10 MHz with the flicker noise of the pair, to about 25 pA/√Hz at 10 kHz. The fit of the white part and the f² part is therefore taken from 10 MHz to 1 GHz. Below 10 MHz the model reads low, so its noise to 100 MHz is about 1 nA under the transistors' (43.3 against 44.3 nA at tt). After the reference receiver the filtered σ of model and transistors still agree within 1 % at the five locked corners, in the model bench runs on the extracted core before the CI run.
+The model's input current noise is white, and the transistors' noise rises below about 10 MHz with the flicker noise of the pair, to about 25 pA/√Hz at 10 kHz. The fit of the white part and the f² part is therefore taken from 10 MHz to 1 GHz. Below 10 MHz the model reads low, so its noise to 100 MHz is about 1 nA under the transistors' (43.3 against 44.3 nA at tt). After the reference receiver the filtered σ of model and transistors still agree within 1 % at every corner of both configurations in the CI run of 10d2c09.
 
 ### 2.35 Noise of stage 2 taken apart from stage 1
 
@@ -200,7 +200,7 @@ In a control block, `compose v values -40 -25 -10` reads its list as one express
 
 ### 2.37 Sensitivity stretch row at ff_hot
 
-The model bench on the extracted core gives −26.73 dBm at ff_hot against the stretch limit of −27 dBm, and −27.39 to −28.54 dBm at the other four locked corners. Meeting it at ff_hot needs σ 6 % lower, from 54.2 to 51.0 nA, so 11.5 % less noise power after the reference receiver. At ff_hot the white input noise of stage 1 is 4.71 pA/√Hz and stage 2 adds 1.84 pA/√Hz referred to the input (EO2 over A2·ZT1·AF in the fitted model). The two 3.2 kΩ feedback resistors alone give about 3.7 pA/√Hz at 125 C and nominal resistance, a little over half of the power. A longer RF lowers its noise only as 1/RF and takes the bandwidth down at once, where the worst corner has 27 MHz to spare, and more stage-1 current would buy gain only against the rest. No change was made, and the stretch row stays printed as unmet at ff_hot with −26.73 dBm.
+The model bench on the extracted core gives −26.73 dBm at ff_hot against the stretch limit of −27 dBm, and −27.39 to −28.54 dBm at the other four locked corners (CI run of 10d2c09). On the schematic it also misses at ss_lowpoly_1v62_hot (−26.64 dBm), ff_1v62_hot (−26.66 dBm) and ss_lowpoly_1v98_hot (−26.70 dBm). Meeting it at ff_hot needs σ 6 % lower, from 54.2 to 51.0 nA, so 11.5 % less noise power after the reference receiver. At ff_hot the white input noise of stage 1 is 4.71 pA/√Hz and stage 2 adds 1.84 pA/√Hz referred to the input (EO2 over A2·ZT1·AF in the fitted model). The two 3.2 kΩ feedback resistors alone give about 3.7 pA/√Hz at 125 C and nominal resistance, a little over half of the power. A longer RF lowers its noise only as 1/RF and takes the bandwidth down at once, where the worst corner has 27 MHz to spare, and more stage-1 current would buy gain only against the rest. No change was made, and the stretch row stays printed as unmet at ff_hot with −26.73 dBm.
 
 ### 2.38 Clipping sweep past its peak
 
