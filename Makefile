@@ -145,19 +145,22 @@ PLOT_NAME = $(or $(shell sed -n -e '/^\[/q' -e 's/^name *= *"\([^"]*\)".*/\1/p' 
 
 .PHONY: plots
 
-# Each deck writes its curve into its own run folder. The old curve is
-# removed before the run and the new one copied out after it, so a run
-# that fails stops the target before a stale curve can be drawn.
+# Each deck writes its curve, plot_FIGURE.dat, into its own run folder.
+# The transimpedance curve comes from the ac bench itself, the others
+# from the plot_ benches. The old curve is removed before the run and the
+# new one copied out after it, so a run that fails stops the target
+# before a stale curve can be drawn.
 plots: layout-png eye
 	@mkdir -p build/plots
 	@rm -f build/plots/*.dat
 	@set -e; for run in $(PLOT_RUNS); do \
-	  bench=plot_$${run%%:*}; corner=$${run#*:}; \
+	  figure=$${run%%:*}; corner=$${run#*:}; \
+	  bench=plot_$$figure; if [ "$$figure" = ac ]; then bench=ac; fi; \
 	  folder=build/signoff/$(PLOT_NAME).sim.$$bench/spec/$$bench/$$corner; \
-	  rm -f $$folder/$$bench.dat; \
+	  rm -f $$folder/plot_$$figure.dat; \
 	  $(SIGNOFF) sim $(PLOT_CONFIG) $$bench --corner $$corner; \
-	  test -s $$folder/$$bench.dat || { echo "error: $$bench wrote no curve at $$corner, see $$folder/run.log" >&2; exit 1; }; \
-	  cp $$folder/$$bench.dat build/plots/$${run%%:*}_$$corner.dat; \
+	  test -s $$folder/plot_$$figure.dat || { echo "error: $$bench wrote no curve at $$corner, see $$folder/run.log" >&2; exit 1; }; \
+	  cp $$folder/plot_$$figure.dat build/plots/$${figure}_$$corner.dat; \
 	done
 	@set -e; for figure in $(PLOT_FIGURES); do \
 	  $(GNUPLOT) doc/plots/$$figure.gp; \

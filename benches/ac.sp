@@ -99,5 +99,10 @@ let peaking = zt_peak - zt_mid
 echo "zt_dbohm = $&zt_mid"
 echo "bw_mhz = $&bw"
 echo "peaking_db = $&peaking"
+
+* curve for the datasheet, beside run.log in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata plot_ac.dat zt
 .endc
 .end

@@ -374,8 +374,13 @@ proc model::receiver_power {frequency corner_hz} {
 }
 
 # Integral of density^2 times a weight over a log grid, by trapezoids in
-# log frequency, between low and high (grid points only).
+# log frequency, between low and high. A grid that stops short of either
+# end would read low, so it fails.
 proc model::integrate_power {frequencies densities low high {corner_hz 0}} {
+    if {[lindex $frequencies 0] > $low * 1.001 || [lindex $frequencies end] < $high * 0.999} {
+        error [format "the noise table runs from %.4g to %.4g Hz, short of %.4g to %.4g Hz" \
+            [lindex $frequencies 0] [lindex $frequencies end] $low $high]
+    }
     set total 0.0
     set last_f ""
     foreach f $frequencies density $densities {
@@ -505,18 +510,11 @@ proc model::build {folder} {
         CIN_F   $cin \
         EO2_V   [expr {$stage2_own * [dict get $stage2 gain]}]]
 
-    # the transistors' own figures
+    # the transistors' noise, referred by the midband transimpedance
     set zt_mid [cabs [lindex [dict get $ac out] 0]]
-    set zt_db [expr {20.0 * log10($zt_mid)}]
-    set magnitudes {}
-    foreach value [dict get $ac out] {
-        lappend magnitudes [cabs $value]
-    }
-    set circuit_bw [measure::bandwidth $frequencies $magnitudes linear]
     set filtered [integrate_power $noise_f $output_density $band_low_hz $band_high_hz $receiver_hz]
     set wide     [integrate_power $noise_f $output_density $band_low_hz $band_high_hz]
     set circuit [dict create \
-        bw_hz            $circuit_bw \
         zt_ohm           $zt_mid \
         sigma_filtered_a [expr {sqrt($filtered) / $zt_mid}] \
         sigma_wide_a     [expr {sqrt($wide) / $zt_mid}]]
@@ -585,13 +583,14 @@ proc model::impulse_transfer {samples step_s amplitude frequency} {
 }
 
 # -3 dB point by bisection on a log scale between two frequencies that
-# bracket it.
+# bracket it. The edge is 3.00 dB down, as the ac bench and the blocks
+# deck take the transistors' bandwidth.
 proc model::impulse_bandwidth {samples step_s amplitude} {
     set midband [impulse_transfer $samples $step_s $amplitude 0.0]
     if {$midband <= 0.0} {
         error "the model's impulse response sums to $midband"
     }
-    set edge [expr {$midband / sqrt(2.0)}]
+    set edge [expr {$midband * 10.0 ** (-3.0 / 20.0)}]
     set low 1e6
     set high 5e9
     if {[impulse_transfer $samples $step_s $amplitude $low] < $edge} {
@@ -744,6 +743,7 @@ proc model::bench {} {
     } finally {
         cd $old
     }
+    set whole [measure::text_figures $text {circuit_zt_dbohm circuit_bw_mhz} "the blocks deck"]
     set built [build $folder]
     set params [dict get $built params]
     set circuit [dict get $built circuit]
@@ -762,7 +762,7 @@ proc model::bench {} {
     set noise_model [referred_noise $params $band_low_hz $noise_edge_hz]
 
     # figures
-    set circuit_bw [dict get $circuit bw_hz]
+    set circuit_bw [expr {[dict get $whole circuit_bw_mhz] * 1e6}]
     set circuit_sigma [dict get $circuit sigma_filtered_a]
     set figures [list \
         bw_mhz                   [expr {$bw_model / 1e6}] \
@@ -776,7 +776,7 @@ proc model::bench {} {
         sensitivity_wideband_dbm [sensitivity_dbm $sigma_wide] \
         zt_filtered_ohm          $zt_model \
         circuit_bw_mhz           [expr {$circuit_bw / 1e6}] \
-        circuit_zt_dbohm         [expr {20.0 * log10([dict get $circuit zt_ohm])}] \
+        circuit_zt_dbohm         [dict get $whole circuit_zt_dbohm] \
         circuit_sigma_filtered_na [expr {$circuit_sigma * 1e9}] \
         circuit_sigma_wideband_na [expr {[dict get $circuit sigma_wide_a] * 1e9}]]
     foreach {name value} $params {

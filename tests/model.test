@@ -176,7 +176,12 @@ test model-2.5 {a flat density integrates to density^2 times the band} -body {
     expr {[relative_error $power [expr {4e-24 * (1e8 - 1e4)}]] < 2e-3}
 } -result 1
 
-test model-2.6 {the sensitivity follows Q sigma (r+1)/(R (r-1))} -body {
+test model-2.6 {a noise table short of the band fails} -body {
+    set frequencies [log_grid 1e4 1e9 20]
+    model::integrate_power $frequencies [lrepeat [llength $frequencies] 2e-12] 1e4 1e10
+} -returnCodes error -match glob -result {the noise table runs from * short of *}
+
+test model-2.7 {the sensitivity follows Q sigma (r+1)/(R (r-1))} -body {
     set r [expr {10.0 ** 0.6}]
     set watts [expr {7.03 * 50e-9 * ($r + 1.0) / (0.3 * ($r - 1.0))}]
     expr {abs([model::sensitivity_dbm 50e-9] - 10.0 * log10($watts / 1e-3)) < 1e-9}
@@ -237,7 +242,7 @@ test model-4.1 {the tables at tt build a model close to the circuit} -body {
     list [expr {abs([dict get $params ZT1_OHM] * [dict get $params AF] * [dict get $params A2] / [dict get $circuit zt_ohm] - 1.0) < 0.02}] \
          [expr {[dict get $params VCLIP_V] > 0.7 && [dict get $params VCLIP_V] < 1.0}] \
          [expr {[dict get $params IN_A] > 1e-12 && [dict get $params IN_A] < 1e-11}] \
-         [expr {[dict get $circuit bw_hz] > 1e8}]
+         [expr {[dict get $circuit sigma_filtered_a] > 2e-8 && [dict get $circuit sigma_filtered_a] < 8e-8}]
 } -result {1 1 1 1}
 
 test model-4.2 {a missing table fails} -body {
@@ -265,12 +270,26 @@ test model-4.6 {an empty table fails} -body {
     model::build [broken_folder empty model_clip.txt ""]
 } -returnCodes error -match glob -result {ngspice table * holds 0 rows}
 
+test model-4.7 {a noise table cut short at 1 GHz fails} -body {
+    set kept {}
+    foreach line [split [read_text [file join $blocks model_noise_out.txt]] \n] {
+        if {[string trim $line] ne "" && [lindex $line 0] <= 1.0001e9} {
+            lappend kept $line
+        }
+    }
+    set short [join $kept \n]
+    set folder [broken_folder short model_noise_out.txt $short]
+    write_text [file join $folder model_noise_g2.txt] [join [lrange [split [read_text [file join $blocks model_noise_g2.txt]] \n] 0 [expr {[llength $kept] - 1}]] \n]
+    model::build $folder
+} -returnCodes error -match glob -result {the noise table runs from * short of *}
+
 # ----------------------------------------------------------------------
 # Model response
 # ----------------------------------------------------------------------
 
-# impulse response of a sampled one-pole of 1 kohm at 100 MHz
-test model-5.1 {the impulse response gives its gain and corner} -body {
+# impulse response of a sampled one-pole of 1 kohm at 100 MHz, whose
+# 3.00 dB point lies at 99.76 MHz
+test model-5.1 {the impulse response gives its gain and 3 dB point} -body {
     set step 10e-12
     set decay [expr {exp(-2.0 * acos(-1.0) * 1e8 * $step)}]
     set samples {}
@@ -280,7 +299,8 @@ test model-5.1 {the impulse response gives its gain and corner} -body {
         set y [expr {$y * $decay}]
     }
     lassign [model::impulse_bandwidth $samples $step 1e-6] midband corner
-    list [expr {[relative_error $midband 1000.0] < 1e-3}] [expr {[relative_error $corner 1e8] < 0.01}]
+    set expected [expr {1e8 * sqrt(10.0 ** 0.3 - 1.0)}]
+    list [expr {[relative_error $midband 1000.0] < 1e-3}] [expr {[relative_error $corner $expected] < 1e-3}]
 } -result {1 1}
 
 # ----------------------------------------------------------------------

@@ -1,85 +1,0 @@
-* BUNTA transimpedance curve for the datasheet
-* ----------------------------------------------------------------------
-* ac.sp  differential transimpedance from 1 MHz to 3 GHz
-* ----------------------------------------------------------------------
-
-* leaf cells, then the level that joins them
-.include spice/bunta_core.spice
-.include spice/bunta_follower.spice
-.include spice/bunta_cmfb.spice
-.include spice/bunta_bias.spice
-.include spice/bunta_tail.spice
-.include spice/bunta.spice
-.include benches/fixture.inc
-xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
-
-* photocurrent out of the signal input
-iph inp sub dc 0 ac 1
-
-.include benches/slope_table.inc
-.include benches/trim.inc
-
-.control
-
-* ----------------------------------------------------------------------
-* Differential transimpedance
-* ----------------------------------------------------------------------
-* A failed analysis leaves the previous plot current, and a failed let or
-* meas leaves the vector as it was, so every figure starts as a sentinel.
-
-set sweep_stop = 3g
-set plot_before = $curplot
-ac dec 40 1meg $sweep_stop
-strcmp plot_same $curplot $plot_before
-if $plot_same = 0
-  echo "Error: the ac sweep did not run"
-  quit 1
-end
-if real(frequency[length(frequency) - 1]) < 0.999*$sweep_stop
-  echo "Error: the ac sweep stopped short of its end"
-  quit 1
-end
-
-* midband
-let zt = db(v(outp) - v(outn))
-let zt_mid = -1e99
-meas ac zt_mid find zt at=1meg
-if zt_mid < -1e98
-  echo "Error: the measure zt_mid failed"
-  quit 1
-end
-
-* -3 dB edge
-let zt_edge = zt_mid - 3
-let f3db = -1
-meas ac f3db when zt=zt_edge fall=1
-if f3db le 0
-  echo "Error: the measure f3db failed, no -3 dB point in the sweep"
-  quit 1
-end
-
-* peak
-let zt_peak = -1e99
-meas ac zt_peak max zt
-if zt_peak < -1e98
-  echo "Error: the measure zt_peak failed"
-  quit 1
-end
-
-* ----------------------------------------------------------------------
-* Curve
-* ----------------------------------------------------------------------
-* ngspice runs the deck in its own run folder, so a bare file name lands
-* beside run.log, where make plots collects it.
-
-set wr_singlescale
-set wr_vecnames
-wrdata plot_ac.dat zt
-
-let bw = f3db/1e6
-let peaking = zt_peak - zt_mid
-echo "zt_dbohm = $&zt_mid"
-echo "bw_mhz = $&bw"
-echo "peaking_db = $&peaking"
-.endc
-.end
