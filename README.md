@@ -55,7 +55,7 @@ The pins of `bunta` are given in the next table.
 
 ## 3 Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 10d2c09, on 2026-12-23, which ran `signoff run` on signoff/bunta.toml, signoff/bunta_core.toml and signoff/bunta_schematic.toml and ended SIGNOFF PASS on all three. Each bench repeats the production trim at 27 C and 1.80 V before it restores the corner. Section 3.6 gives the figures of the real-number model, and doc/datasheet.md gives them all.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit f37fc2e, on 2026-12-23, which ran `signoff run` on signoff/bunta.toml, signoff/bunta_core.toml and signoff/bunta_schematic.toml and ended SIGNOFF PASS on all three. Each bench repeats the production trim at 27 C and 1.80 V before it restores the corner. Section 3.6 gives the figures of the real-number model, and doc/datasheet.md gives them all.
 
 ### 3.1 Locked corners
 
@@ -134,24 +134,24 @@ The core is rendered below.
 
 ### 3.5 Planted faults
 
-The three planted faults of signoff/bunta.toml were caught in the same run. A dead constant-gm start-up device (tests/faults/dead_startup.patch) pushed the start-up past 10 µs at four of the five corners (1020 µs at tt). The inn and fbn routes drawn unmirrored through the supply ring (tests/faults/unmirrored_inn.patch), about 300 fF more than inp, took the extracted CMRR to 24.1 to 24.6 dB over all 30 samples. The faulty core passed DRC and LVS when signoff/bunta_core.toml was run on a patched copy outside CI. Feedback segments drawn twice as long in the layout and the schematic (tests/faults/long_feedback.patch) took the model's own bandwidth to 71.9 to 87.0 MHz over the five corners, against the 100 MHz of the row model_own_bandwidth. That faulty core also passed DRC and LVS in a run of signoff/bunta_core.toml on a patched copy outside CI.
+The three planted faults of signoff/bunta.toml were caught in the same run. A dead constant-gm start-up device (tests/faults/dead_startup.patch) pushed the start-up past 10 µs at four of the five corners (1020 µs at tt). The inn and fbn routes drawn unmirrored through the supply ring (tests/faults/unmirrored_inn.patch), about 300 fF more than inp, took the extracted CMRR to 24.1 to 24.6 dB over all 30 samples. The faulty core passed DRC and LVS when signoff/bunta_core.toml was run on a patched copy outside CI. Feedback segments drawn twice as long in the layout and the schematic (tests/faults/long_feedback.patch) took the model's own bandwidth to 71.7 to 86.8 MHz over the five corners, against the 100 MHz of the row model_own_bandwidth. That faulty core also passed DRC and LVS in a run of signoff/bunta_core.toml on a patched copy outside CI.
 
 ### 3.6 Real-number model
 
-The model bench trims the circuit, simulates its blocks at the corner, fits `model/bunta.sv` to them and runs it in Icarus Verilog. Its figures on the extracted core are given below. The transistors' bandwidth is the bench's own whole-circuit AC on the same netlist, taken at half power (3.01 dB), so it reads about 0.2 % above the ac bench's 3 dB figure. σ is the input-referred noise after the fourth-order Bessel-Thomson reference receiver at 112.5 MHz, and the sensitivity is 7.03·σ·(r + 1)/(0.3 A/W·(r − 1)) at an extinction ratio r of 6 dB.
+The model bench trims the circuit, simulates its blocks at the corner, fits `model/bunta.sv` to them and runs it in Icarus Verilog. Its figures on the extracted core are given below. The transistors' bandwidth is the bench's own whole-circuit AC on the same netlist, measured 3 dB down as the ac bench does, and the model's is taken 3 dB down from its impulse response. σ is the input-referred noise after the fourth-order Bessel-Thomson reference receiver at 112.5 MHz, and the sensitivity is 7.03·σ·(r + 1)/(0.3 A/W·(r − 1)) at an extinction ratio r of 6 dB.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Model bandwidth (MHz) | ≥ 100 | 143.3 | 134.8 | 132.5 | 158.5 | 161.4 |
-| Transistors' bandwidth, same bench (MHz) | | 142.6 | 133.8 | 131.8 | 157.7 | 161.1 |
-| Model bandwidth error (%) | ≤ 10 | 0.49 | 0.69 | 0.48 | 0.49 | 0.22 |
+| Model bandwidth (MHz) | ≥ 100 | 142.9 | 134.5 | 132.2 | 158.1 | 161.0 |
+| Transistors' bandwidth, same bench (MHz) | | 142.3 | 133.6 | 131.6 | 157.4 | 160.7 |
+| Model bandwidth error (%) | ≤ 10 | 0.47 | 0.68 | 0.46 | 0.48 | 0.19 |
 | Model transimpedance (dBΩ) | ≥ 72 | 77.77 | 80.54 | 78.11 | 77.26 | 75.04 |
 | Model noise to 100 MHz (nA rms) | ≤ 80 | 43.3 | 35.9 | 46.6 | 41.1 | 53.0 |
 | Filtered σ, model / transistors (nA) | within 10 % | 43.7 / 43.7 | 35.8 / 35.8 | 46.5 / 46.3 | 41.8 / 42.2 | 54.2 / 54.2 |
 | Sensitivity (dBm) | ≤ −27, stretch | −27.67 | −28.54 | −27.39 | −27.86 | −26.73 |
 | Whole-band sensitivity, no filter (dBm) | | −24.01 | −25.19 | −24.07 | −23.86 | −22.72 |
 
-The model_bandwidth row of the specification holds at every corner of both configurations, with a largest error of 0.69 %, and 0.66 % on the schematic. The sensitivity stretch row is missed at ff_hot (−26.73 dBm) and, in the schematic configuration, at three crossings that are fast or low-poly and hot, down to −26.64 dBm at ss_lowpoly_1v62_hot. It gates nothing and stays printed as unmet. doc/design_notes.md section 2.37 gives the reason.
+The model_bandwidth row of the specification holds at every corner of both configurations, with a largest error of 0.68 % on the extracted core and 0.66 % on the schematic. The sensitivity stretch row is missed at ff_hot (−26.73 dBm) and, in the schematic configuration, at three crossings that are fast or low-poly and hot, down to −26.64 dBm at ss_lowpoly_1v62_hot. It gates nothing and stays printed as unmet. doc/design_notes.md section 2.37 gives the reason.
 
 `make eye` ran PRBS7 records of 10⁵ bits through the model and the reference receiver at tt and at ff_hot, the corner of worst sensitivity, on the model of commit 3793938 (doc/eye_record.md). At the sensitivity level the measured Q was 6.89 at tt and 6.98 at ff_hot against the estimate of 7.03, with no bit error. The eye at tt is shown below.
 
@@ -189,4 +189,4 @@ make model CORNER=ss VDD=1.62 TEMP=125
 
 ## 5 Tools
 
-The project needs ngspice 45, Magic, netgen and KLayout, Icarus Verilog 13, the sky130A kit under `PDK_ROOT`, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine. `make layout-png` also needs a Python with KLayout's module, taken from `PYTHON_EXE`, and `make plots` and `make eye` draw with gnuplot (Debian's gnuplot-nox). `.ci/run` installs the Debian packages it uses and then runs `make test`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 10d2c09 all three configurations ended SIGNOFF PASS.
+The project needs ngspice 45, Magic, netgen and KLayout, Icarus Verilog 13, the sky130A kit under `PDK_ROOT`, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine. `make layout-png` also needs a Python with KLayout's module, taken from `PYTHON_EXE`, and `make plots` and `make eye` draw with gnuplot (Debian's gnuplot-nox). `.ci/run` installs the Debian packages it uses and then runs `make test`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. In the CI run of commit f37fc2e all three configurations ended SIGNOFF PASS.

@@ -92,7 +92,7 @@ Twelve crossings add the other poly corner and the other supply end to each MOS 
 
 ### 3.2 Transfer, noise and supply
 
-The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
+The figures below come from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
 
 | Figure | Row | Limit | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_
 
 The tempco bench sweeps −40 to 125 C itself, so the bandwidth ratio is judged at one corner of each process and supply. The supply current is bound at typical only and excludes the replica current, which the tester supplies. The noise is the output noise of `.noise` referred to the input by |Zt(f)| at every frequency. Its band starts at 10 kHz, below which the limiting amplifier's offset loop cuts.
 
-A few further figures at tt help to place these rows. They come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
+A few further figures at tt help to place these rows. They come from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml.
 
 | Figure | Value |
 |---|---|
@@ -120,7 +120,7 @@ A few further figures at tt help to place these rows. They come from the CI run 
 
 ### 3.3 Stability and start-up
 
-The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
+The figures below come from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
 
 | Figure | Row | Limit | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ Start-up is shown by ramping vdd and the code pins from 0 V over 1 µs and over 
 
 ### 3.4 Output level and trim
 
-The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
+The figures below come from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml.
 
 | Figure | Row | Limit | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The tail current limit is half the widest magnitude step (12.5 %, at code 0) plu
 
 ### 3.5 Saturation margins
 
-The margin VDS − VDSAT of each device that the worst corners squeeze is held to 50 mV. The bench probes devices by name, which extraction renumbers, so it runs on the schematic only, and a capacitance-only extraction leaves the operating point unchanged. The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
+The margin VDS − VDSAT of each device that the worst corners squeeze is held to 50 mV. The bench probes devices by name, which extraction renumbers, so it runs on the schematic only, and a capacitance-only extraction leaves the operating point unchanged. The figures below come from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml.
 
 | Device | Row | Limit (V) | Set by | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ The margin VDS − VDSAT of each device that the worst corners squeeze is held t
 
 ### 3.6 Mismatch
 
-Thirty fixed-seed samples at tt draw from the kit's mismatch sections, and matched devices are separate instances. The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml, over the 30 samples.
+Thirty fixed-seed samples at tt draw from the kit's mismatch sections, and matched devices are separate instances. The figures below come from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml and signoff run of signoff/bunta.toml, over the 30 samples.
 
 | Figure | Row | Limit | Set by | Schematic | Extracted core |
 |---|---|---|---|---|---|
@@ -178,7 +178,7 @@ The rejection is the differential transimpedance over the transimpedance from th
 
 ### 3.7 Crossings
 
-The poly corner moves apart from the MOS corner, and every row binds over the whole supply and temperature range, so the schematic configuration also runs every row at twelve crossings. A crossing's name gives the MOS corner, the poly corner where it differs from the locked one (ss runs with high poly and ff with low poly), the supply and the temperature. The figures below come from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml. The smallest margin is over the six devices of section 3.5, the bandwidth ratio is taken at the cold corner of each die and supply, and the codes are magnitude / slope after trim.
+The poly corner moves apart from the MOS corner, and every row binds over the whole supply and temperature range, so the schematic configuration also runs every row at twelve crossings. A crossing's name gives the MOS corner, the poly corner where it differs from the locked one (ss runs with high poly and ff with low poly), the supply and the temperature. The figures below come from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml. The smallest margin is over the six devices of section 3.5, the bandwidth ratio is taken at the cold corner of each die and supply, and the codes are magnitude / slope after trim.
 
 | Crossing | Bandwidth (MHz) | Zt (dBΩ) | Noise (nA) | PM feedback (deg) | PM CMFB (deg) | Start-up (µs) | OCM (%) | Tail (%) | Smallest margin (V) | Bandwidth ratio | Codes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -215,7 +215,7 @@ The slope table is generated by `make slope-table` from the tempco bench at tt, 
 | 88.43 | tt | 4 |
 | 114.57 | ff | 4 |
 
-The bandwidth slope at 50 C of every code at the three table dies is given below in %/K, from the tempco bench of the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
+The bandwidth slope at 50 C of every code at the three table dies is given below in %/K, from the tempco bench of the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml.
 
 | Die | R0 (µA) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -223,7 +223,7 @@ The bandwidth slope at 50 C of every code at the three table dies is given below
 | tt | 88.43 | −0.305 | −0.220 | −0.144 | −0.074 | −0.011 | +0.047 | +0.099 | +0.148 |
 | ff | 114.57 | −0.359 | −0.228 | −0.130 | −0.056 | +0.001 | +0.045 | +0.078 | +0.105 |
 
-The trim results on the five dies are given below, from the ac bench of the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
+The trim results on the five dies are given below, from the ac bench of the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml.
 
 | Die | R0 (µA) | Magnitude code | Slope code | Reading after trim (µA) | Tail current after trim (mA) |
 |---|---|---|---|---|---|
@@ -237,7 +237,7 @@ The fast, high-poly die reads 68.28 µA, close to the slow die's 72.69 µA, so o
 
 ## 5 Typical curves
 
-The AC, temperature and noise curves come from the `make plots` run on the circuit of commit 5469a51, which runs the curve benches through `signoff sim` with the core extracted, after the production trim. Their midband transimpedance and bandwidth at the five corners equal the extracted-core figures of section 3.2.
+The AC, temperature and noise curves come from the `make plots` run on the circuit of commit 5469a51, which runs the benches through `signoff sim` with the core extracted, after the production trim. The AC curve is written by the ac bench itself, and the other two by the curve benches in `benches/plots/`. The AC curve was drawn by an earlier copy of the ac bench, and the ac bench of commit f37fc2e writes a file identical to it at tt. Their midband transimpedance and bandwidth at the five corners equal the extracted-core figures of section 3.2.
 
 The differential transimpedance from 1 MHz to 3 GHz at the five locked corners is shown below. Every corner is flat to its −3 dB point, with no peaking.
 
@@ -264,7 +264,7 @@ The eye of the model at tt, at the sensitivity level of section 8, is drawn by `
 
 ## 6 Layout and area
 
-The core (input pair, drain loads, feedback resistors and stage 2) is drawn by `layout/core.tcl` in Magic with the kit's device generators and plain wires, and the GDS is written into build/ at every build. The other four cells are not drawn yet. The figures of the drawn core below come from the CI run of 10d2c09, signoff run of signoff/bunta_core.toml. The area is reported and not bounded.
+The core (input pair, drain loads, feedback resistors and stage 2) is drawn by `layout/core.tcl` in Magic with the kit's device generators and plain wires, and the GDS is written into build/ at every build. The other four cells are not drawn yet. The figures of the drawn core below come from the CI run of f37fc2e, signoff run of signoff/bunta_core.toml. The area is reported and not bounded.
 
 | Figure | Value |
 |---|---|
@@ -286,7 +286,7 @@ The matched groups are placed common-centroid, as listed below.
 | Drain loads RDa, RDb and output loads RLa, RLb | A B pairs in the resistor row, a dummy at each end |
 | Stage 2 | M2a, M2b A B B A in one n-well on s2, M7 in its own vdd n-well beside them |
 
-The inp and inn wires and the d1p and d1n rails are mirror images about the pair's axis. The supply ring has vss on metal1 and vdd on metal3, and its metal2 track is left empty, because a wire there picks up about 1 fF per µm. The wiring capacitance of each port, summed over its capacitances to ground and to other nets, is given below, from the extracted netlist of the CI run of 10d2c09, signoff run of signoff/bunta_core.toml.
+The inp and inn wires and the d1p and d1n rails are mirror images about the pair's axis. The supply ring has vss on metal1 and vdd on metal3, and its metal2 track is left empty, because a wire there picks up about 1 fF per µm. The wiring capacitance of each port, summed over its capacitances to ground and to other nets, is given below, from the extracted netlist of the CI run of f37fc2e, signoff run of signoff/bunta_core.toml.
 
 | Port | inp / inn | fbp / fbn | d1p / d1n | g2p / g2n | outp / outn | tail1 | ptail |
 |---|---|---|---|---|---|---|---|
@@ -346,37 +346,37 @@ iverilog -g2012 -I build/model/ss -o build/bunta_tb.vvp model/section.sv model/b
 vvp -n build/bunta_tb.vvp
 ```
 
-The model's bandwidth must agree with the transistors' within 10 % at every corner, by the specification's row `model_bandwidth`, which the extracted configuration holds against the extracted core and the schematic configuration against the schematic. A slip in a cell moves the model and the transistors together, so the model's own bandwidth, transimpedance and noise are also held at the specification's limits by project rows (`model_own_bandwidth` ≥ 100 MHz, `model_own_transimpedance` ≥ 72 dBΩ, `model_own_noise` ≤ 80 nA), and its filtered noise must agree with the transistors' within 10 % (`model_noise_agreement`). The model's figures at each corner are given below, from the CI run of 10d2c09, signoff run of signoff/bunta.toml.
+The model's bandwidth must agree with the transistors' within 10 % at every corner, by the specification's row `model_bandwidth`, which the extracted configuration holds against the extracted core and the schematic configuration against the schematic. A slip in a cell moves the model and the transistors together, so the model's own bandwidth, transimpedance and noise are also held at the specification's limits by project rows (`model_own_bandwidth` ≥ 100 MHz, `model_own_transimpedance` ≥ 72 dBΩ, `model_own_noise` ≤ 80 nA), and its filtered noise must agree with the transistors' within 10 % (`model_noise_agreement`). The model's figures at each corner are given below, from the CI run of f37fc2e, signoff run of signoff/bunta.toml.
 
 | Corner | Model bandwidth (MHz) | Transistors (MHz) | Error (%) | Model Zt (dBΩ) | Model noise to 100 MHz (nA) | Filtered σ, model / transistors (nA) | Sensitivity (dBm) | Whole-band sensitivity (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 143.3 | 142.6 | 0.49 | 77.77 | 43.3 | 43.7 / 43.7 | −27.67 | −24.01 |
-| ss_cold | 134.8 | 133.8 | 0.69 | 80.54 | 35.9 | 35.8 / 35.8 | −28.54 | −25.19 |
-| ss_hot | 132.5 | 131.8 | 0.48 | 78.11 | 46.6 | 46.5 / 46.3 | −27.39 | −24.07 |
-| ff_cold | 158.5 | 157.7 | 0.49 | 77.26 | 41.1 | 41.8 / 42.2 | −27.86 | −23.86 |
-| ff_hot | 161.4 | 161.1 | 0.22 | 75.04 | 53.0 | 54.2 / 54.2 | −26.73 | −22.72 |
+| tt | 142.9 | 142.3 | 0.47 | 77.77 | 43.3 | 43.7 / 43.7 | −27.67 | −24.01 |
+| ss_cold | 134.5 | 133.6 | 0.68 | 80.54 | 35.9 | 35.8 / 35.8 | −28.54 | −25.19 |
+| ss_hot | 132.2 | 131.6 | 0.46 | 78.11 | 46.6 | 46.5 / 46.3 | −27.39 | −24.07 |
+| ff_cold | 158.1 | 157.4 | 0.48 | 77.26 | 41.1 | 41.8 / 42.2 | −27.86 | −23.86 |
+| ff_hot | 161.0 | 160.7 | 0.19 | 75.04 | 53.0 | 54.2 / 54.2 | −26.73 | −22.72 |
 
-The transistors' bandwidth in this table is the model bench's own whole-circuit AC on the same netlist, taken at half power (3.01 dB), so it reads about 0.2 % above the bandwidth row of section 3.2, which the ac bench takes 3 dB down. The same figures from the schematic, at the five locked corners and the twelve crossings, are given below, from the CI run of 10d2c09, signoff run of signoff/bunta_schematic.toml.
+The transistors' bandwidth in this table is the model bench's own whole-circuit AC on the same netlist, measured 3 dB down as the ac bench does, so it equals the bandwidth row of section 3.2, and the model's bandwidth is taken 3 dB down from its impulse response. The same figures from the schematic, at the five locked corners and the twelve crossings, are given below, from the CI run of f37fc2e, signoff run of signoff/bunta_schematic.toml.
 
 | Corner | Model bandwidth (MHz) | Transistors (MHz) | Error (%) | Model Zt (dBΩ) | Model noise to 100 MHz (nA) | Filtered σ, model / transistors (nA) | Sensitivity (dBm) | Whole-band sensitivity (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 142.3 | 141.6 | 0.45 | 77.77 | 43.4 | 43.6 / 43.7 | −27.67 | −24.01 |
-| ss_cold | 133.8 | 132.9 | 0.66 | 80.53 | 35.9 | 35.7 / 35.8 | −28.54 | −25.19 |
-| ss_hot | 131.4 | 130.8 | 0.48 | 78.10 | 46.6 | 46.5 / 46.2 | −27.40 | −24.07 |
-| ff_cold | 157.4 | 156.8 | 0.39 | 77.27 | 41.1 | 41.8 / 42.2 | −27.86 | −23.86 |
-| ff_hot | 160.2 | 159.9 | 0.19 | 75.05 | 53.0 | 54.2 / 54.2 | −26.73 | −22.72 |
-| ss_lowpoly_1v62_cold | 139.9 | 139.2 | 0.51 | 76.93 | 42.9 | 42.9 / 43.3 | −27.75 | −23.81 |
-| ss_lowpoly_1v62_hot | 145.9 | 145.4 | 0.37 | 74.84 | 54.8 | 55.4 / 55.3 | −26.64 | −22.71 |
-| ss_lowpoly_1v98_cold | 148.2 | 147.5 | 0.48 | 77.81 | 41.8 | 42.1 / 42.5 | −27.83 | −23.88 |
-| ss_lowpoly_1v98_hot | 152.8 | 152.3 | 0.34 | 75.61 | 53.6 | 54.6 / 54.6 | −26.70 | −22.76 |
-| ss_1v98_cold | 142.2 | 141.3 | 0.58 | 81.39 | 35.1 | 35.2 / 35.3 | −28.61 | −25.24 |
-| ss_1v98_hot | 136.9 | 136.4 | 0.41 | 78.99 | 45.8 | 45.9 / 45.7 | −27.45 | −24.14 |
-| ff_highpoly_1v62_cold | 128.5 | 127.9 | 0.50 | 79.72 | 36.1 | 35.6 / 35.7 | −28.55 | −25.18 |
-| ff_highpoly_1v62_hot | 128.0 | 127.5 | 0.44 | 76.43 | 47.0 | 46.6 / 46.3 | −27.39 | −23.91 |
-| ff_highpoly_1v98_cold | 136.7 | 136.1 | 0.44 | 80.68 | 35.2 | 35.1 / 35.2 | −28.62 | −25.26 |
-| ff_highpoly_1v98_hot | 132.7 | 132.2 | 0.33 | 78.32 | 45.9 | 45.8 / 45.6 | −27.46 | −24.11 |
-| ff_1v62_cold | 148.5 | 147.9 | 0.42 | 76.31 | 42.1 | 42.5 / 42.9 | −27.79 | −23.78 |
-| ff_1v62_hot | 154.0 | 153.6 | 0.27 | 73.37 | 54.1 | 55.1 / 55.1 | −26.66 | −22.56 |
+| tt | 142.0 | 141.3 | 0.45 | 77.77 | 43.4 | 43.6 / 43.7 | −27.67 | −24.01 |
+| ss_cold | 133.5 | 132.6 | 0.66 | 80.53 | 35.9 | 35.7 / 35.8 | −28.54 | −25.19 |
+| ss_hot | 131.1 | 130.6 | 0.44 | 78.10 | 46.6 | 46.5 / 46.2 | −27.40 | −24.07 |
+| ff_cold | 157.0 | 156.4 | 0.37 | 77.27 | 41.1 | 41.8 / 42.2 | −27.86 | −23.86 |
+| ff_hot | 159.9 | 159.6 | 0.17 | 75.05 | 53.0 | 54.2 / 54.2 | −26.73 | −22.72 |
+| ss_lowpoly_1v62_cold | 139.6 | 138.9 | 0.48 | 76.93 | 42.9 | 42.9 / 43.3 | −27.75 | −23.81 |
+| ss_lowpoly_1v62_hot | 145.6 | 145.1 | 0.33 | 74.84 | 54.8 | 55.4 / 55.3 | −26.64 | −22.71 |
+| ss_lowpoly_1v98_cold | 147.8 | 147.2 | 0.45 | 77.81 | 41.8 | 42.1 / 42.5 | −27.83 | −23.88 |
+| ss_lowpoly_1v98_hot | 152.4 | 152.0 | 0.30 | 75.61 | 53.6 | 54.6 / 54.6 | −26.70 | −22.76 |
+| ss_1v98_cold | 141.8 | 141.0 | 0.59 | 81.39 | 35.1 | 35.2 / 35.3 | −28.61 | −25.24 |
+| ss_1v98_hot | 136.6 | 136.1 | 0.37 | 78.99 | 45.8 | 45.9 / 45.7 | −27.45 | −24.14 |
+| ff_highpoly_1v62_cold | 128.3 | 127.7 | 0.47 | 79.72 | 36.1 | 35.6 / 35.7 | −28.55 | −25.18 |
+| ff_highpoly_1v62_hot | 127.8 | 127.2 | 0.42 | 76.43 | 47.0 | 46.6 / 46.3 | −27.39 | −23.91 |
+| ff_highpoly_1v98_cold | 136.4 | 135.8 | 0.41 | 80.68 | 35.2 | 35.1 / 35.2 | −28.62 | −25.26 |
+| ff_highpoly_1v98_hot | 132.4 | 131.9 | 0.32 | 78.32 | 45.9 | 45.8 / 45.6 | −27.46 | −24.11 |
+| ff_1v62_cold | 148.2 | 147.6 | 0.39 | 76.31 | 42.1 | 42.5 / 42.9 | −27.79 | −23.78 |
+| ff_1v62_hot | 153.6 | 153.3 | 0.23 | 73.37 | 54.1 | 55.1 / 55.1 | −26.66 | −22.56 |
 
 The fitted parameters on the extracted core are given below, from the same run. The noise densities are one-sided, IN and EN at the input and EO2 at the output below the stage-2 pole.
 
@@ -440,16 +440,16 @@ Each bench is a plain ngspice deck in `benches/`, except the model bench, which 
 
 The photodiodes are bench models of 1 pF each to a substrate node, with the signal current out of inp only and 0.5 ns edges. Both configurations of kind models run every row at the five locked corners, or at the corners that a row names, and the schematic configuration adds the twelve crossings. The mismatch rows `cmrr`, `ocm_mismatch` and `tail_current_mismatch` run 30 fixed-seed samples at tt in both. Each block's shortest bench was also run once outside CI at all seventeen corners, at commit 36a18eb, and no block stopped working or missed there.
 
-Three faults are planted as patches that the sign-off command applies to a copy of the project. Each patch says in its first lines that it is a deliberate test bug. They are listed below with their results in the CI run of 10d2c09, signoff run of signoff/bunta.toml.
+Three faults are planted as patches that the sign-off command applies to a copy of the project. Each patch says in its first lines that it is a deliberate test bug. They are listed below with their results in the CI run of f37fc2e, signoff run of signoff/bunta.toml.
 
 | Fault | Slip | Row that catches it | Result |
 |---|---|---|---|
 | dead_startup | the constant-gm cell's start-up device never turns on | `startup` | caught at four of the five corners, no settling within the 1020 µs run at tt |
 | unmirrored_inn | inn and fbn routed the long way through the empty metal2 track of the supply ring, about 300 fF more than inp and fbp | `cmrr` on the extracted core | caught, 24.1 to 24.6 dB over all 30 samples |
-| long_feedback | every feedback segment drawn twice as long in the layout and the schematic, so RF doubles | `model_own_bandwidth` | caught, model bandwidth 71.9 to 87.0 MHz over the five corners |
+| long_feedback | every feedback segment drawn twice as long in the layout and the schematic, so RF doubles | `model_own_bandwidth` | caught, model bandwidth 71.7 to 86.8 MHz over the five corners |
 
 Without its start-up device the constant-gm cell still starts at ff_hot, in 2.70 µs, so that corner alone does not catch the fault. The unmirrored core passed DRC and LVS when signoff/bunta_core.toml was run on a patched copy outside CI, so only extraction sees it. The Tcl measurement and trim code has tcltest cases in `tests/`, with its inputs in `tests/cases/`. The cases include a synthetic single-pole response of known corner, code picks with unequal inputs in both orders, and a missing ngspice result that must fail.
 
 The model has a self-checking testbench, `model/bunta_tb.sv`, which the model bench runs at every corner on that corner's parameters. A step of photocurrent must give the model's transimpedance within 1 %, light on inp must raise outp, and any output that is not finite fails. `make model-test` runs it, and the reference receiver's own testbench, on a hand-written parameter set. The model builder in `tcl/model.tcl` has tcltest cases for its pole fits on synthetic responses of known poles, its noise split, the clipping swing with the larger side on either end, and ngspice tables that are missing, truncated or garbled, which must fail.
 
-`.ci/run` installs the Debian packages that it needs and checks for the tools, then runs `make test`, which runs the tcltest cases, the model's testbenches and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at the end. In the CI run of 10d2c09 on a clean clone with an empty HOME, 135 of 135 tcltest cases passed, both model testbenches passed, all three configurations ended SIGNOFF PASS with the three faults caught, and the whole run took 8 minutes on 8 cores. Only SIGNOFF PASS is signed off, and a row once met fails CI when it is missed. Nothing is pending. The sensitivity is a stretch row, which is printed and gates nothing, and it is missed at the corners given in section 8.
+`.ci/run` installs the Debian packages that it needs and checks for the tools, then runs `make test`, which runs the tcltest cases, the model's testbenches and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at the end. In the CI run of f37fc2e on a clean clone with an empty HOME, 137 of 137 tcltest cases passed, both model testbenches passed, all three configurations ended SIGNOFF PASS with the three faults caught, and the whole run took 8 minutes on 8 cores. Only SIGNOFF PASS is signed off, and a row once met fails CI when it is missed. Nothing is pending. The sensitivity is a stretch row, which is printed and gates nothing, and it is missed at the corners given in section 8.

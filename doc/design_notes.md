@@ -188,7 +188,7 @@ Parameters are fixed at compile time, but the model bench and the eye pass their
 
 ### 2.34 Flicker noise in the model
 
-The model's input current noise is white, and the transistors' noise rises below about 10 MHz with the flicker noise of the pair, to about 25 pA/√Hz at 10 kHz. The fit of the white part and the f² part is therefore taken from 10 MHz to 1 GHz. Below 10 MHz the model reads low, so its noise to 100 MHz is about 1 nA under the transistors' (43.3 against 44.3 nA at tt). After the reference receiver the filtered σ of model and transistors still agree within 1 % at every corner of both configurations in the CI run of 10d2c09.
+The model's input current noise is white, and the transistors' noise rises below about 10 MHz with the flicker noise of the pair, to about 25 pA/√Hz at 10 kHz. The fit of the white part and the f² part is therefore taken from 10 MHz to 1 GHz. Below 10 MHz the model reads low, so its noise to 100 MHz is about 1 nA under the transistors' (43.3 against 44.3 nA at tt). After the reference receiver the filtered σ of model and transistors still agree within 1 % at every corner of both configurations in the CI run of f37fc2e.
 
 ### 2.35 Noise of stage 2 taken apart from stage 1
 
@@ -200,11 +200,15 @@ In a control block, `compose v values -40 -25 -10` reads its list as one express
 
 ### 2.37 Sensitivity stretch row at ff_hot
 
-The model bench on the extracted core gives −26.73 dBm at ff_hot against the stretch limit of −27 dBm, and −27.39 to −28.54 dBm at the other four locked corners (CI run of 10d2c09). On the schematic it also misses at ss_lowpoly_1v62_hot (−26.64 dBm), ff_1v62_hot (−26.66 dBm) and ss_lowpoly_1v98_hot (−26.70 dBm). Meeting it at ff_hot needs σ 6 % lower, from 54.2 to 51.0 nA, so 11.5 % less noise power after the reference receiver. At ff_hot the white input noise of stage 1 is 4.71 pA/√Hz and stage 2 adds 1.84 pA/√Hz referred to the input (EO2 over A2·ZT1·AF in the fitted model). The two 3.2 kΩ feedback resistors alone give about 3.7 pA/√Hz at 125 C and nominal resistance, a little over half of the power. A longer RF lowers its noise only as 1/RF and takes the bandwidth down at once, where the worst corner has 27 MHz to spare, and more stage-1 current would buy gain only against the rest. No change was made, and the stretch row stays printed as unmet at ff_hot with −26.73 dBm.
+The model bench on the extracted core gives −26.73 dBm at ff_hot against the stretch limit of −27 dBm, and −27.39 to −28.54 dBm at the other four locked corners (CI run of f37fc2e). On the schematic it also misses at ss_lowpoly_1v62_hot (−26.64 dBm), ff_1v62_hot (−26.66 dBm) and ss_lowpoly_1v98_hot (−26.70 dBm). Meeting it at ff_hot needs σ 6 % lower, from 54.2 to 51.0 nA, so 11.5 % less noise power after the reference receiver. At ff_hot the white input noise of stage 1 is 4.71 pA/√Hz and stage 2 adds 1.84 pA/√Hz referred to the input (EO2 over A2·ZT1·AF in the fitted model). The two 3.2 kΩ feedback resistors alone give about 3.7 pA/√Hz at 125 C and nominal resistance, a little over half of the power. A longer RF lowers its noise only as 1/RF and takes the bandwidth down at once, where the worst corner has 27 MHz to spare, and more stage-1 current would buy gain only against the rest. No change was made, and the stretch row stays printed as unmet at ff_hot with −26.73 dBm.
 
 ### 2.38 Clipping sweep past its peak
 
 The model bench first required both ends of the ±400 µA clipping sweep to be flat within 5 % of the midband slope. At ss, low poly, 1.62 V and −40 C the output peaks at +0.75 and −0.79 V and then droops back by 0.36 mV per µA as stage 1 saturates as well, 5.2 % of the midband slope, and the bench stopped. The check now refuses only an end that is still rising, and the smaller of the two peaks is the swing.
+
+### 2.39 Two measures of the same bandwidth
+
+The model bench first took the transistors' bandwidth in Tcl at half power (3.01 dB) from its AC table, while the blocks deck already measured it 3 dB down as the ac bench does, and printed that figure unused. Its transistors' bandwidth read about 0.2 % above the bandwidth row. The bench now takes the deck's measure, and the model's bandwidth is taken 3 dB down from its impulse response, so both sides of model_bandwidth use the ac bench's definition. The σ integral also accepted a noise table that stopped short of 10 kHz to 10 GHz, and would have read low. It now refuses one. The datasheet's AC curve was drawn by a copy of the ac bench, and the ac bench now writes it itself.
 
 ## 3 Slope table
 
