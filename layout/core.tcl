@@ -25,19 +25,51 @@ set rl_width      2.85
 set rl_length     8.8
 
 # ----------------------------------------------------------------------
+# Current paths
+# ----------------------------------------------------------------------
+# Worst trimmed currents at 125 C, raised to the top of the tail
+# allowance, in mA. The limits are a third of the technology LEF's
+# averages at 90 C, in mA a cut and mA a um of width.
+
+set current_tail    4.17
+set current_branch  2.09
+set current_vdd     5.16
+set current_stage2  0.99
+set current_output  0.50
+
+set limit_mcon   [expr {0.36 / 3.0}]
+set limit_via1   [expr {0.29 / 3.0}]
+set limit_via2   [expr {0.48 / 3.0}]
+set limit_metal1 [expr {2.8 / 3.0}]
+set limit_metal2 [expr {2.8 / 3.0}]
+set limit_via3   [expr {0.48 / 3.0}]
+set limit_metal3 [expr {6.8 / 3.0}]
+set limit_metal4 [expr {6.8 / 3.0}]
+
+# ----------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------
-# Pair units hold two fingers. The pair's axis is y = 0 between its rows,
-# and x = 0 is the centre of the core.
+# x = 0 is the core's axis, and each p-side net is the mirror image of
+# its n-side net about it. The input pair's rows meet at y = 0.
 
-set pair_pitch        1.8
-set m2_unit_count     2
-set resistor_gap      1.0
-set resistor_base     12.0
-set stage2_gap        3.6
-set m7_left           -33.0
-set m2_left           -8.0
-set supply_ring_width 4.5
+set pair_pitch      1.8
+set m2_unit_count   2
+set resistor_gap    1.0
+set resistor_base   11.0
+set feedback_track  10.0
+set bar_height      3.0
+set well_margin     2.0
+set supply_width    4.5
+set supply_gap      1.5
+
+# Rows above the resistor row follow its height. A segment is its body
+# plus the kit's two 2.08 um contact heads.
+set row_height     [expr {max($rf_length, $rd_length) + 4.16}]
+set vdd_bar_bottom [expr {$resistor_base + $row_height + 1.14}]
+set vdd_bar_top    [expr {$vdd_bar_bottom + $bar_height}]
+set stage2_base    [expr {$vdd_bar_top + 2.5}]
+set load_base      [expr {$stage2_base + 13.5}]
+set ptail_track    [expr {$load_base + $rl_length + 4.8}]
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root build gds bunta_core.gds]
@@ -49,11 +81,12 @@ set output [file join $root build gds bunta_core.gds]
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-# Via cut patches sized for the kit's one-side enclosure rules.
+# Single via cut patches sized for the kit's one-side enclosure rules.
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -66,9 +99,29 @@ proc via2 {x y} {
     rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
+# Magic fills a via area with cuts at the kit's pitch, keeping a border
+# of 0.055 um for via1, 0.04 um for via2 and 0.06 um for via3.
+proc cut_count {kind width height} {
+    lassign [dict get {via1 {0.06 0.32} via2 {0.12 0.4} via3 {0.08 0.4}} $kind] extra pitch
+    set across [expr {int(floor(($width + $extra) / $pitch + 1e-6))}]
+    set along  [expr {int(floor(($height + $extra) / $pitch + 1e-6))}]
+    return [expr {$across * $along}]
+}
+
+# Via array over a rectangle, with both metals 0.06 um beyond it.
+proc via_array {kind x1 y1 x2 y2} {
+    foreach layer [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $kind] {
+        rect $layer [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    rect $kind $x1 $y1 $x2 $y2
+    return [cut_count $kind [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]]
+}
+
+# Stacked via1 and via2 arrays from metal1 to metal3.
+proc via_stack {x1 y1 x2 y2} {
+    set lower [via_array via1 $x1 $y1 $x2 $y2]
+    set upper [via_array via2 $x1 $y1 $x2 $y2]
+    return [list $lower $upper]
 }
 
 # Horizontal wire of the given centre line and width.
@@ -104,9 +157,13 @@ proc tap_ring {kind x1 y1 x2 y2} {
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make
+}
+
+proc net_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
 }
 
 # One kit device in a cell of its own, origin at the device's origin.
@@ -127,6 +184,39 @@ proc place {cell x y {orientation ""}} {
 }
 
 # ----------------------------------------------------------------------
+# Current checks
+# ----------------------------------------------------------------------
+# Every via array and wire of a current path is checked here against
+# the limits above, and the drawing stops on a shortfall.
+
+set current_table {}
+
+proc need_cuts {path kind count current} {
+    global current_table
+    set limit [set ::limit_$kind]
+    set needed [expr {int(ceil($current / $limit - 1e-9))}]
+    if {$count < $needed} {
+        error "$path: $count $kind cuts carry $current mA, $needed are needed"
+    }
+    lappend current_table [format "%-34s %-7s %4d cuts, %4d needed" $path $kind $count $needed]
+}
+
+proc need_width {path layer width current} {
+    global current_table
+    set limit [set ::limit_$layer]
+    set needed [expr {$current / $limit}]
+    if {$width < $needed - 1e-9} {
+        error "$path: [format %.2f $width] um of $layer carries $current mA, [format %.2f $needed] um is needed"
+    }
+    lappend current_table [format "%-34s %-7s %4.2f um, %4.2f needed" $path $layer $width $needed]
+}
+
+proc need_stack {path counts current} {
+    need_cuts $path via1 [lindex $counts 0] $current
+    need_cuts $path via2 [lindex $counts 1] $current
+}
+
+# ----------------------------------------------------------------------
 # Device cells
 # ----------------------------------------------------------------------
 
@@ -134,6 +224,7 @@ set m1_finger  [expr {$m1_width / $m1_fingers}]
 set m2_finger  [expr {$m2_width / $m2_fingers}]
 set m7_finger  [expr {$m7_width / $m7_fingers}]
 set m2_unit_nf [expr {$m2_fingers / $m2_unit_count}]
+set m7_half_nf [expr {$m7_fingers / 2}]
 set pair_units [expr {$m1_fingers / 2}]
 
 # The generator puts the two gate contacts of a short-channel pair at
@@ -149,8 +240,11 @@ rect metal1 0.27 -0.05 0.56 0.28
 device_cell m2_unit sky130_fd_pr__pfet_01v8_lvt \
     [list w $m2_finger l $m2_length nf $m2_unit_nf guard 0 botc 0]
 
-device_cell m7_tail sky130_fd_pr__pfet_01v8_lvt \
-    [list w $m7_finger l $m7_length nf $m7_fingers guard 1 botc 0 viagt 100 viagb 100]
+device_cell m2_dummy sky130_fd_pr__pfet_01v8_lvt \
+    [list w $m2_finger l $m2_length nf 2 guard 0 botc 0]
+
+device_cell m7_half sky130_fd_pr__pfet_01v8_lvt \
+    [list w $m7_finger l $m7_length nf $m7_half_nf guard 1 botc 0 viagt 100 viagb 100]
 
 foreach {cell width length} [list rf_segment $rf_width $rf_length \
                                   rd_segment $rd_width $rd_length \
@@ -160,27 +254,6 @@ foreach {cell width length} [list rf_segment $rf_width $rf_length \
 }
 
 load bunta_core -force
-
-# ----------------------------------------------------------------------
-# Resistor groups
-# ----------------------------------------------------------------------
-# A segment is its body plus the kit's two 2.08 um contact heads.
-
-proc segment_height {length} { return [expr {$length + 4.16}] }
-
-set rf_pitch [expr {$rf_width + $resistor_gap}]
-set rd_pitch [expr {$rd_width + $resistor_gap}]
-set rl_pitch [expr {$rl_width + $resistor_gap}]
-set rd_left  [expr {-(3 * $rd_pitch + $rd_width) / 2.0}]
-set rf_left  [expr {$rd_left - $resistor_gap - 2 * $rf_pitch - $rf_width}]
-set rf_inner [expr {-$rd_left + $resistor_gap}]
-set rl_left  [expr {-$rf_left + 2.0}]
-set row_right [expr {$rl_left + 3 * $rl_pitch + $rl_width}]
-set row_height 0.0
-foreach length [list $rf_length $rd_length $rl_length] {
-    set row_height [expr {max($row_height, [segment_height $length])}]
-}
-set stage2_base [expr {$resistor_base + $row_height + $stage2_gap}]
 
 # ----------------------------------------------------------------------
 # Input pair
@@ -232,7 +305,7 @@ for {set row 1} {$row <= 2} {incr row} {
         if {$index == 0 || $index == $unit_count - 1} {
             set y1 [expr {$sign * ($row_offset + 0.05)}]
             set y2 [expr {$sign * ($row_offset + $m1_finger + 0.83)}]
-            rect metal1 $x [expr {min($y1, $y2)}] [expr {$x + $unit_width}] [expr {max($y1, $y2)}]
+            rect metal1 $x $y1 [expr {$x + $unit_width}] $y2
             continue
         }
 
@@ -252,59 +325,55 @@ for {set row 1} {$row <= 2} {incr row} {
         set pad_x  [expr {$x + 0.29 + $m1_pitch + $m1_length / 2.0}]
         set riser1 [expr {$sign * ($row_offset + $m1_finger + 0.6)}]
         set riser2 [expr {$sign * ($gate_y + 0.16)}]
-        rect metal1 [expr {$pad_x - 0.145}] [expr {min($riser1, $riser2)}] \
-                    [expr {$pad_x + 0.145}] [expr {max($riser1, $riser2)}]
+        rect metal1 [expr {$pad_x - 0.145}] $riser1 [expr {$pad_x + 0.145}] $riser2
         via1 $pad_x [expr {$sign * $gate_y}]
     }
 }
 
-# tail1 plate across both rows
-set tail_edge [expr {$tail_y + $body_bus / 2.0}]
-rect metal2 [expr {$pair_left - 1.5}] [expr {-$tail_edge}] $pair_right $tail_edge
+# Drain and tail buses end at the last active unit. Each gate bus runs on
+# to its own strap, inp to the left and inn to the right.
+set active_left  [expr {[unit_x 1] - 0.1}]
+set active_right [expr {-$active_left}]
+set strap_gate   [expr {$pair_right + 1.5}]
 
-# end straps, p side on the left and n side on the right
-set strap_gate  [expr {$pair_right + 3.7}]
-set strap_drain [expr {$pair_right + 5.4}]
-set drain_rail  [expr {$resistor_base - 0.65}]
-
-foreach {net side} {p -1 n 1} {
-    set gate  in$net
-    set drain d1$net
-    set gate_x  [expr {$side * $strap_gate}]
-    set drain_x [expr {$side * $strap_drain}]
-    set far_x   [expr {-$side * $pair_right}]
-
-    set gate_ys {}
-    set drain_ys {}
-    for {set row 1} {$row <= 2} {incr row} {
-        set sign [expr {$row == 1 ? 1 : -1}]
-        set gate_y  [expr {$sign * ($row_net($row,near) eq $gate ? $gate_near : $gate_far)}]
-        set drain_y [expr {$sign * ($row_net($row,inner) eq $drain ? $inner_y : $outer_y)}]
-        hwire metal2 [expr {min($far_x, $gate_x)}] [expr {max($far_x, $gate_x)}] $gate_y 0.5
-        hwire metal2 [expr {min($far_x, $drain_x)}] [expr {max($far_x, $drain_x)}] $drain_y $body_bus
-        via2 $gate_x $gate_y
-        via2 $drain_x $drain_y
-        lappend gate_ys $gate_y
-        lappend drain_ys $drain_y
+foreach row {1 2} {
+    set sign [expr {$row == 1 ? 1 : -1}]
+    foreach level {inner outer} {
+        hwire metal2 $active_left $active_right [expr {$sign * [set ${level}_y]}] $body_bus
     }
-    set gate_ys [lsort -real $gate_ys]
-    vwire metal3 $gate_x [expr {[lindex $gate_ys 0] - 0.3}] [expr {[lindex $gate_ys 1] + 0.3}] 0.6
-    set drain_ys [lsort -real $drain_ys]
-    vwire metal3 $drain_x [expr {[lindex $drain_ys 0] - 0.3}] [expr {$drain_rail + 0.35}] 0.6
-    via2 $drain_x $drain_rail
+    foreach level {near far} {
+        set y [expr {$sign * [set gate_$level]}]
+        if {$row_net($row,$level) eq "inp"} {
+            hwire metal2 [expr {-$strap_gate - 0.3}] $active_right $y 0.5
+            via2 [expr {-$strap_gate}] $y
+        } else {
+            hwire metal2 $active_left [expr {$strap_gate + 0.3}] $y 0.5
+            via2 $strap_gate $y
+        }
+    }
 }
 
+# gate straps, equal in length on both sides
+set strap_end [expr {$gate_far + 0.3}]
+foreach side {-1 1} {
+    vwire metal3 [expr {$side * $strap_gate}] [expr {-$strap_end}] $strap_end 0.6
+}
+
+# tail1 plate across both rows
+set tail_edge [expr {$tail_y + $body_bus / 2.0}]
+rect metal2 $active_left [expr {-$tail_edge}] $active_right $tail_edge
+need_cuts "tail1, source stripes" via1 [expr {4 * $pair_units}] $current_tail
+need_width "tail1, plate either side of x = 0" metal2 [expr {2 * $tail_edge}] [expr {$current_tail / 2.0}]
+
 # substrate ring, with the dummies tied to it
-set ring_half_width [expr {max(-$rf_left, $row_right, $strap_drain + 0.3) + 1.2}]
+set ring_half_width  [expr {$strap_gate + 1.4}]
 set ring_half_height [expr {$gate_top + 2.9}]
 tap_ring p [expr {-$ring_half_width}] [expr {-$ring_half_height}] $ring_half_width $ring_half_height
 set ring_inner [expr {$ring_half_width - 0.6}]
 foreach side {-1 1} {
     foreach row_sign {-1 1} {
         set y [expr {$row_sign * ($row_offset + $m1_finger / 2.0)}]
-        set x1 [expr {$side * $ring_inner}]
-        set x2 [expr {$side * ($pair_right - 0.5)}]
-        rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.2}]
+        rect metal1 [expr {$side * $ring_inner}] [expr {$y - 0.2}] [expr {$side * ($pair_right - 0.5)}] [expr {$y + 0.2}]
     }
 }
 
@@ -312,230 +381,478 @@ foreach side {-1 1} {
 # Resistor row
 # ----------------------------------------------------------------------
 # The drain loads sit on x = 0 inside the feedback row, which keeps its
-# A B B A order around them, and the output loads follow on the right.
-# RFa1 and RFb1 are the segments on d1p and d1n, so each drain reaches
-# one drain load and one feedback segment on its own side of x = 0.
-# Every segment points the same way, bottom terminal first.
+# A B B A order around them. The A segments are the outer pair: RFa2
+# with fbp on the left and RFa1 with d1p on the right. The B segments
+# are the inner pair: RFb1 with d1n on the left and RFb2 with fbn on the
+# right. Each feedback end thus lies on its own side of x = 0 and leaves
+# to its own edge. Every segment points the same way, the drain or
+# feedback end at the bottom and the midpoint at the top.
+
+proc segment_height {length} { return [expr {$length + 4.16}] }
+
+set rf_pitch [expr {$rf_width + $resistor_gap}]
+set rd_pitch [expr {$rd_width + $resistor_gap}]
+set rl_pitch [expr {$rl_width + $resistor_gap}]
+set rd_left  [expr {-(3 * $rd_pitch + $rd_width) / 2.0}]
+set rf_left  [expr {$rd_left - $resistor_gap - 2 * $rf_pitch - $rf_width}]
+set rf_inner [expr {-$rd_left + $resistor_gap}]
+set rl_left  [expr {-(3 * $rl_pitch + $rl_width) / 2.0}]
 
 set groups [list \
-    rf_segment $rf_width $rf_length $rf_left  $rf_pitch {dummy RFa1 RFb2} \
-    rd_segment $rd_width $rd_length $rd_left  $rd_pitch {dummy RDa RDb dummy} \
-    rf_segment $rf_width $rf_length $rf_inner $rf_pitch {RFb1 RFa2 dummy} \
-    rl_segment $rl_width $rl_length $rl_left  $rl_pitch {dummy RLa RLb dummy}]
+    rf_segment $rf_width $rf_length $rf_left  $rf_pitch $resistor_base {dummy RFa2 RFb1} \
+    rd_segment $rd_width $rd_length $rd_left  $rd_pitch $resistor_base {dummy RDa RDb dummy} \
+    rf_segment $rf_width $rf_length $rf_inner $rf_pitch $resistor_base {RFb2 RFa1 dummy} \
+    rl_segment $rl_width $rl_length $rl_left  $rl_pitch $load_base     {dummy RLa RLb dummy}]
 
-set ring_top $ring_half_height
-foreach {cell width length left pitch members} $groups {
+set dummy_ties {}
+foreach {cell width length left pitch base members} $groups {
     set height [segment_height $length]
     set index 0
     foreach member $members {
         set x [expr {$left + $index * $pitch}]
         set centre [expr {$x + $width / 2.0}]
-        place $cell $x $resistor_base
-        set bottom_y($member) [expr {$resistor_base + 1.0}]
-        set top_y($member)    [expr {$resistor_base + $height - 1.0}]
+        place $cell $x $base
+        set bottom_y($member) [expr {$base + 1.0}]
+        set top_y($member)    [expr {$base + $height - 1.0}]
         set centre_x($member) $centre
+        set half_x($member)   [expr {$width / 2.0}]
         if {$member eq "dummy"} {
-            rect metal1 $x [expr {$resistor_base + 0.06}] [expr {$x + $width}] [expr {$resistor_base + $height - 0.06}]
-            if {$cell ne "rl_segment"} {
-                rect metal1 [expr {$centre - 0.5}] [expr {$ring_top - 0.3}] [expr {$centre + 0.5}] [expr {$resistor_base + 0.1}]
-            }
+            rect metal1 $x [expr {$base + 0.06}] [expr {$x + $width}] [expr {$base + $height - 0.06}]
+            lappend dummy_ties $cell $centre $base $height
         }
         incr index
     }
 }
 
-# drain rails
-# The two rails are mirror images in the gap under the row, from the
-# drain loads out to the straps, so neither passes over a contact head.
-foreach {side loads} {-1 {RDa RFa1} 1 {RDb RFb1}} {
-    set x1 [expr {$side * ($strap_drain + 0.3)}]
-    set x2 [expr {$side * (abs($centre_x([lindex $loads 0])) - 0.2)}]
-    hwire metal2 [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $drain_rail 0.7
-    foreach member $loads {
-        set x $centre_x($member)
-        via1 $x $drain_rail
-        rect metal1 [expr {$x - 0.3}] [expr {$drain_rail - 0.16}] [expr {$x + 0.3}] $bottom_y($member)
-    }
+# head via stacks, 0.2 um inside the head's metal1
+proc head_stack {member end} {
+    global centre_x half_x bottom_y top_y
+    set y [expr {$end eq "bottom" ? $bottom_y($member) : $top_y($member)}]
+    set x $centre_x($member)
+    set half [expr {$half_x($member) - 0.25}]
+    return [via_stack [expr {$x - $half}] [expr {$y - 0.8}] [expr {$x + $half}] [expr {$y + 0.8}]]
 }
 
 # feedback midpoints
-set rfa_y [expr {$top_y(RFa1) - 0.3}]
-hwire metal2 [expr {$centre_x(RFa1) - 0.2}] [expr {$centre_x(RFa2) + 0.2}] $rfa_y 0.7
-via1 $centre_x(RFa1) $rfa_y
+set rfa_y [expr {$top_y(RFa1) + 0.4}]
+set rfb_y [expr {$top_y(RFb1) - 0.4}]
+hwire metal2 [expr {$centre_x(RFa2) - 0.3}] [expr {$centre_x(RFa1) + 0.3}] $rfa_y 0.6
 via1 $centre_x(RFa2) $rfa_y
-rect metal1 [expr {$centre_x(RFb2) + 1.0}] [expr {$top_y(RFb2) - 0.8}] \
-            [expr {$centre_x(RFb1) - 1.0}] [expr {$top_y(RFb2) + 0.8}]
+via1 $centre_x(RFa1) $rfa_y
+hwire metal1 [expr {$centre_x(RFb1) - 1.0}] [expr {$centre_x(RFb2) + 1.0}] $rfb_y 0.6
+net_label rfa metal2 -0.3 [expr {$rfa_y - 0.3}] 0.3 [expr {$rfa_y + 0.3}]
+net_label rfb metal1 -0.3 [expr {$rfb_y - 0.3}] 0.3 [expr {$rfb_y + 0.3}]
 
-# output loads to the substrate ring
-# A bar joins the group's bottom heads, and only the members beyond the
-# d1n strap drop to the ring, so no tie crosses the d1n rail alone.
-hwire metal1 $rl_left $row_right $bottom_y(RLa) 0.8
-foreach x [list $centre_x(RLb) [expr {$row_right - $rl_width / 2.0}]] {
-    rect metal1 [expr {$x - 0.5}] [expr {$ring_top - 0.3}] [expr {$x + 0.5}] [expr {$resistor_base + 0.1}]
+# ----------------------------------------------------------------------
+# Drains
+# ----------------------------------------------------------------------
+# Each drain rises on metal3 from the bottom edge through both pair rows
+# to its drain load, picking up its two buses on the way. d1p rises at
+# RDa on the left, d1n at RDb on the right. Each feedback segment's
+# drain end drops to the nearest bus of its drain in row 1.
+
+set drain_width 2.0
+set drain_narrow 0.6
+set drain_low [expr {-$outer_y - $body_bus / 2.0 - 0.2}]
+
+foreach {net load segment} {d1p RDa RFa1 d1n RDb RFb1} {
+    set x $centre_x($load)
+
+    vwire metal3 $x $drain_low [expr {$bottom_y($load) + 0.8}] $drain_width
+    need_width "$net, load to pair" metal3 $drain_width $current_branch
+
+    # bus taps, each carrying one row's half of the branch
+    for {set row 1} {$row <= 2} {incr row} {
+        set sign [expr {$row == 1 ? 1 : -1}]
+        set y [expr {$sign * ($row_net($row,inner) eq $net ? $inner_y : $outer_y)}]
+        set half [expr {($drain_width - 0.2) / 2.0}]
+        set bus_half [expr {$body_bus / 2.0 - 0.1}]
+        set count [via_array via2 [expr {$x - $half}] [expr {$y - $bus_half}] [expr {$x + $half}] [expr {$y + $bus_half}]]
+        need_cuts "$net, row $row bus to riser" via2 $count [expr {$current_branch / 2.0}]
+    }
+    need_cuts "$net, drain stripes" via1 $pair_units $current_branch
+
+    need_stack "$net, drain load bottom head" [head_stack $load bottom] $current_branch
+
+    # feedback segment's drain end
+    set fx $centre_x($segment)
+    set bus_y [expr {$row_net(1,outer) eq $net ? $outer_y : $inner_y}]
+    head_stack $segment bottom
+    vwire metal3 $fx [expr {$bus_y - 0.3}] [expr {$bottom_y($segment) + 0.8}] 0.6
+    via2 $fx $bus_y
+}
+
+# drain loads to the vdd bar
+foreach load {RDa RDb} {
+    set x $centre_x($load)
+    need_stack "vdd, drain load top head" [head_stack $load top] $current_branch
+    vwire metal3 $x [expr {$top_y($load) - 0.8}] [expr {$vdd_bar_bottom + 0.1}] $drain_width
+    need_width "vdd, drain load to bar" metal3 $drain_width $current_branch
 }
 
 # ----------------------------------------------------------------------
-# Stage 2
+# Feedback ends
 # ----------------------------------------------------------------------
-# M7 sits in its own vdd well on the left. M2a and M2b share one well on
-# s2, A B B A, tapped along its bottom edge.
+# Each end drops to a metal2 track under the row and runs to its own
+# edge. fbp's track reaches right under the d1n riser of RFb1, so that it
+# has the length of fbn's track and also passes under the other side's
+# drain, as fbn does under RFa1.
+
+foreach {net segment} {fbp RFa2 fbn RFb2} {
+    set x $centre_x($segment)
+    rect metal1 [expr {$x - 0.3}] [expr {$feedback_track - 0.16}] [expr {$x + 0.3}] [expr {$bottom_y($segment) - 0.3}]
+    via1 $x $feedback_track
+}
+set feedback_span [expr {$centre_x(RFa1) - $centre_x(RFb2)}]
+set fbp_inner [expr {$centre_x(RFa2) + $feedback_span}]
+
+# ----------------------------------------------------------------------
+# Tail
+# ----------------------------------------------------------------------
+# tail1 leaves the plate on the axis, between the two drain risers, and
+# runs down to the bottom edge over row 2.
+
+set tail_width 3.0
+set tail_half  [expr {($tail_width - 0.2) / 2.0}]
+set count [via_array via2 [expr {-$tail_half}] [expr {-$tail_y + 0.45}] $tail_half [expr {$tail_y - 0.45}]]
+need_cuts "tail1, plate to riser" via2 $count $current_tail
+need_width "tail1, riser" metal3 $tail_width $current_tail
+
+# ----------------------------------------------------------------------
+# Stage 2 pair
+# ----------------------------------------------------------------------
+# M2a and M2b share one well on s2, A B B A between two dummies, with
+# the well edge 2 um from the dummies. Three tracks run over the units,
+# s2 at the bottom and the two outputs above it, and two gate tracks run
+# above the gate contacts. Each pair of tracks trades places at x = 0, so
+# that every net spends half its length on each track.
 
 set m2_pitch     [expr {$m2_length + 0.29}]
-set m7_pitch     [expr {$m7_length + 0.29}]
 set m2_unit_w    [expr {$m2_unit_nf * $m2_pitch + 0.65}]
-set m2_right     [expr {$m2_left + 2 * $m2_unit_count * $m2_unit_w}]
-set m7_right     [expr {$m7_left + $m7_fingers * $m7_pitch + 1.14}]
-set m7_origin_y  [expr {$stage2_base + 0.31 - 0.475}]
+set m2_dummy_w   [expr {2 * $m2_pitch + 0.65}]
+set m2_half      [expr {2 * $m2_unit_w + $m2_dummy_w}]
+set track_end    [expr {2 * $m2_unit_w + 0.3}]
 
-# body buses, sharing their rows between the two wells
 set body_low     [expr {$stage2_base + 0.31}]
 set s2_y         [expr {$body_low + 0.2 * $m2_finger}]
-set outn_y       [expr {$body_low + 0.5 * $m2_finger}]
-set outp_y       [expr {$body_low + 0.8 * $m2_finger}]
-set vdd_body_y   $outp_y
-set s2_bus       [expr {0.2 * $m2_finger}]
+set low_y        [expr {$body_low + 0.5 * $m2_finger}]
+set high_y       [expr {$body_low + 0.8 * $m2_finger}]
+set track_width  [expr {0.2 * $m2_finger}]
+set pad_y        [expr {$stage2_base + $m2_finger + 0.515}]
+set g2_near      [expr {$pad_y + 0.85}]
+set g2_far       [expr {$pad_y + 1.75}]
 
-# tail
-place m7_tail $m7_left $m7_origin_y
-for {set stripe 0} {$stripe <= $m7_fingers} {incr stripe} {
-    set x [expr {$m7_left + 0.57 + $stripe * $m7_pitch}]
-    via1 $x [expr {$stripe % 2 ? $s2_y : $vdd_body_y}]
-}
-set m7_gate_y [expr {$m7_origin_y + $m7_finger + 0.68}]
-set m7_ring_y [expr {$m7_origin_y + $m7_finger + 1.195}]
-set vdd_top_y [expr {$m7_ring_y + 0.4}]
-pin ptail metal1 [expr {$m7_left + 0.735}] $m7_gate_y [expr {$m7_right - 0.735 - 0.29}] [expr {$m7_gate_y + 0.23}]
-hwire metal2 [expr {$m7_left - 0.3}] [expr {$m7_right + 0.1}] $vdd_top_y 0.9
-hwire metal2 [expr {$m7_left - 0.3}] [expr {$m7_right + 0.1}] $vdd_body_y $s2_bus
-for {set x [expr {$m7_left + 1.0}]} {$x < $m7_right - 1.0} {set x [expr {$x + 2.0}]} {
-    rect metal1 [expr {$x - 0.13}] $m7_ring_y [expr {$x + 0.13}] [expr {$m7_ring_y + 0.6}]
-    rect via1   [expr {$x - 0.13}] [expr {$vdd_top_y - 0.13}] [expr {$x + 0.13}] [expr {$vdd_top_y + 0.13}]
+# nets of the tracks in the left and right halves
+array set track_net {
+    left,low  outn  left,high  outp  left,near  g2p  left,far  g2n
+    right,low outp  right,high outn  right,near g2n  right,far g2p
 }
 
-# pair
-set m2_order {a b b a}
-for {set unit 0} {$unit < 2 * $m2_unit_count} {incr unit} {
-    set x [expr {$m2_left + $unit * $m2_unit_w}]
-    set side [lindex $m2_order [expr {$unit % 4}]]
+# units, left to right
+set x [expr {-$m2_half}]
+set m2_dummies [list $x]
+place m2_dummy $x $stage2_base
+set x [expr {$x + $m2_dummy_w}]
+set unit 0
+foreach side {a b b a} {
     place m2_unit $x $stage2_base
+    set half [expr {$unit < 2 ? "left" : "right"}]
+    set out_net  [expr {$side eq "a" ? "outn" : "outp"}]
+    set gate_net [expr {$side eq "a" ? "g2p" : "g2n"}]
+    set out_y  [expr {$track_net($half,low) eq $out_net ? $low_y : $high_y}]
+    set gate_y [expr {$track_net($half,near) eq $gate_net ? $g2_near : $g2_far}]
     for {set stripe 0} {$stripe <= $m2_unit_nf} {incr stripe} {
         set stripe_x [expr {$x + 0.325 + $stripe * $m2_pitch}]
-        if {$stripe % 2 == 0} {
-            via1 $stripe_x $s2_y
-        } else {
-            via1 $stripe_x [expr {$side eq "a" ? $outn_y : $outp_y}]
-        }
+        via1 $stripe_x [expr {$stripe % 2 == 0 ? $s2_y : $out_y}]
     }
-    set pad_y [expr {$stage2_base + $m2_finger + 0.515}]
     rect metal1 [expr {$x + 0.49}] $pad_y [expr {$x + 0.49 + ($m2_unit_nf - 1) * $m2_pitch + 0.31}] [expr {$pad_y + 0.23}]
-    set gate_y [expr {$pad_y + ($side eq "a" ? 0.85 : 1.75)}]
     set riser_x [expr {$x + 0.645 + ($m2_unit_nf / 2) * $m2_pitch}]
     rect metal1 [expr {$riser_x - 0.155}] $pad_y [expr {$riser_x + 0.155}] [expr {$gate_y + 0.16}]
     via1 $riser_x $gate_y
+    set x [expr {$x + $m2_unit_w}]
+    incr unit
 }
-set pad_y [expr {$stage2_base + $m2_finger + 0.515}]
-set m2_gate_end [expr {$m2_right + 3.0}]
-hwire metal2 $m2_left $m2_gate_end [expr {$pad_y + 0.85}] 0.5
-hwire metal2 $m2_left $m2_gate_end [expr {$pad_y + 1.75}] 0.5
-pin g2p metal2 [expr {$m2_gate_end - 1.0}] [expr {$pad_y + 0.6}] $m2_gate_end [expr {$pad_y + 1.1}]
-pin g2n metal2 [expr {$m2_gate_end - 1.0}] [expr {$pad_y + 1.5}] $m2_gate_end [expr {$pad_y + 2.0}]
+lappend m2_dummies $x
+place m2_dummy $x $stage2_base
+need_cuts "outp or outn, drain stripes of a unit" via1 [expr {$m2_unit_nf / 2}] [expr {$current_output / 2.0}]
+need_cuts "s2, M2 source stripes" via1 [expr {4 * ($m2_unit_nf / 2 + 1)}] $current_stage2
 
-# buses over the pair, and s2 across both wells
-set tap_x2 [expr {$m2_right + 1.5}]
-hwire metal2 [expr {$m7_left - 0.3}] $tap_x2 $s2_y $s2_bus
-set out_end [expr {max($m2_right, $centre_x(RLb) + 0.5)}]
-hwire metal2 $m2_left $out_end $outn_y $s2_bus
-hwire metal2 $m2_left $out_end $outp_y $s2_bus
-
-# well and its s2 tap
-set well_y1 [expr {$stage2_base - 2.0}]
-rect nwell $m2_left $well_y1 [expr {$tap_x2 + 0.5}] [expr {$stage2_base + $m2_finger + 0.81}]
-set tap_y1 [expr {$stage2_base - 1.6}]
-tap_strip n [expr {$m2_left + 0.5}] $tap_y1 $tap_x2 [expr {$tap_y1 + 0.6}]
-rect metal2 [expr {$tap_x2 - 1.0}] $tap_y1 $tap_x2 [expr {$s2_y + $s2_bus / 2.0}]
-via1 [expr {$tap_x2 - 0.5}] [expr {$tap_y1 + 0.3}]
-
-# ----------------------------------------------------------------------
-# Verticals between the resistor row and stage 2
-# ----------------------------------------------------------------------
-
-# drain loads to vdd, up to the ring
-foreach member {RDa RDb} {
-    via12 $centre_x($member) $top_y($member)
+# dummies shorted on one plate and tied to s2
+foreach x $m2_dummies {
+    rect metal1 [expr {$x + 0.21}] $body_low [expr {$x + $m2_dummy_w - 0.21}] [expr {$pad_y + 0.23}]
+    via1 [expr {$x + $m2_dummy_w / 2.0}] $s2_y
 }
 
-# output loads to the pair drains
-foreach {member net} {RLa outn RLb outp} {
-    set x $centre_x($member)
-    set y [set ${net}_y]
-    via12 $x $top_y($member)
-    vwire metal3 $x [expr {$top_y($member) - 0.3}] [expr {$y + 0.3}] 0.6
-    via2 $x $y
+# s2 track, the well, and its tap along the bottom
+set s2_end [expr {$m2_half + 1.0}]
+set well_x [expr {$m2_half - 0.18 + $well_margin}]
+set tap_y  [expr {$stage2_base - 1.6}]
+hwire metal2 [expr {-$s2_end - 0.3}] [expr {$s2_end + 0.3}] $s2_y $track_width
+need_width "s2, track" metal2 $track_width $current_stage2
+net_label s2 metal2 -0.5 [expr {$s2_y - 0.5}] 0.5 [expr {$s2_y + 0.5}]
+rect nwell [expr {-$well_x}] [expr {$stage2_base - $well_margin}] $well_x [expr {$pad_y + 2.05}]
+tap_strip n [expr {-$s2_end - 0.3}] $tap_y [expr {$s2_end + 0.3}] [expr {$tap_y + 0.6}]
+foreach side {-1 1} {
+    set x [expr {$side * $s2_end}]
+    vwire metal2 $x $tap_y $s2_y 0.6
+    via1 $x [expr {$tap_y + 0.3}]
 }
+
+# Two tracks that trade places at x = 0. The first net runs on track_a
+# on the left and track_b on the right, and jogs between them on metal2.
+# The second does the opposite and jumps over the jog on metal3, through
+# square via2 arrays of the given size. Each list gives a net's left and
+# right ends.
+proc track_pair {first second track_a track_b width size} {
+    set jog   [expr {$width / 2.0}]
+    set reach [expr {$size / 2.0 + $jog + 0.2}]
+
+    hwire metal2 [lindex $first 0] $jog $track_a $width
+    hwire metal2 [expr {-$jog}] [lindex $first 1] $track_b $width
+    vwire metal2 0 $track_a $track_b $width
+
+    hwire metal2 [lindex $second 0] [expr {-$reach + $size / 2.0}] $track_b $width
+    hwire metal2 [expr {$reach - $size / 2.0}] [lindex $second 1] $track_a $width
+    set half [expr {$size / 2.0 - 0.06}]
+    set cuts [via_array via2 [expr {-$reach - $half}] [expr {$track_b - $half}] [expr {-$reach + $half}] [expr {$track_b + $half}]]
+    via_array via2 [expr {$reach - $half}] [expr {$track_a - $half}] [expr {$reach + $half}] [expr {$track_a + $half}]
+    vwire metal3 [expr {-$reach}] $track_a $track_b $size
+    hwire metal3 [expr {-$reach}] $reach $track_a $size
+    return $cuts
+}
+
+set span [list [expr {-$track_end}] $track_end]
+set count [track_pair $span $span $high_y $low_y 1.0 1.0]
+need_cuts "outp, jump at x = 0" via2 $count [expr {$current_output / 2.0}]
+need_width "outn, jog at x = 0" metal2 1.0 [expr {$current_output / 2.0}]
 
 # ----------------------------------------------------------------------
 # Supply ring
 # ----------------------------------------------------------------------
-# vss on metal1 over a substrate tap, vdd on metal3 right above it. The
-# metal2 track between them is left empty, because a wire there picks up
-# about 1 fF per um from both supplies.
+# vss on metal1 over a substrate tap, vdd on metal3 right above it, all
+# round the core, and a vdd bar across the core between the resistor row
+# and stage 2. The metal2 track between the two rings is left empty,
+# because a wire there picks up about 1 fF per um from both supplies, so
+# the signals cross the ring on metal4.
 
-set supply_left   [expr {-$ring_half_width - 1.3}]
-set supply_right  [expr {$ring_half_width + 1.3}]
-set supply_bottom [expr {-$ring_half_height - 1.5}]
-set supply_top    [expr {$vdd_top_y + 1.5}]
+set supply_inner_x [expr {$ring_half_width + $supply_gap}]
+set supply_outer_x [expr {$supply_inner_x + $supply_width}]
+set supply_inner_y [expr {-$ring_half_height - $supply_gap}]
+set supply_outer_y [expr {$supply_inner_y - $supply_width}]
+set supply_top_y   [expr {$ptail_track + 1.5}]
+set supply_edge_y  [expr {$supply_top_y + $supply_width}]
 
 proc ring_rect {layer x1 y1 x2 y2 width} {
-    rect $layer [expr {$x1 - $width}] [expr {$y1 - $width}] $x2 $y1
+    rect $layer [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] $y1
     rect $layer [expr {$x1 - $width}] $y2 [expr {$x2 + $width}] [expr {$y2 + $width}]
-    rect $layer [expr {$x1 - $width}] [expr {$y1 - $width}] $x1 $y2
-    rect $layer $x2 [expr {$y1 - $width}] [expr {$x2 + $width}] $y2
+    rect $layer [expr {$x1 - $width}] $y1 $x1 $y2
+    rect $layer $x2 $y1 [expr {$x2 + $width}] $y2
 }
 
-set ring_centre [expr {$supply_ring_width / 2.0}]
-tap_ring p [expr {$supply_left - $ring_centre - 0.3}] [expr {$supply_bottom - $ring_centre - 0.3}] \
-           [expr {$supply_right + $ring_centre + 0.3}] [expr {$supply_top + $ring_centre + 0.3}]
-ring_rect metal1 $supply_left $supply_bottom $supply_right $supply_top $supply_ring_width
-ring_rect metal3 $supply_left $supply_bottom $supply_right $supply_top $supply_ring_width
+set tap_inset [expr {$supply_width / 2.0 - 0.3}]
+tap_ring p [expr {-$supply_outer_x + $tap_inset}] [expr {$supply_outer_y + $tap_inset}] \
+           [expr {$supply_outer_x - $tap_inset}] [expr {$supply_edge_y - $tap_inset}]
+foreach layer {metal1 metal3} {
+    ring_rect $layer [expr {-$supply_inner_x}] $supply_inner_y $supply_inner_x $supply_top_y $supply_width
+}
+rect metal3 [expr {-$supply_inner_x}] $vdd_bar_bottom $supply_inner_x $vdd_bar_top
+need_width "vss, ring" metal1 $supply_width $current_stage2
+need_width "vdd, ring" metal3 $supply_width $current_vdd
+need_width "vdd, bar" metal3 $bar_height $current_vdd
 
-# vss to the pair's ring, vdd down the drain-load verticals and the tail
+# pair's substrate ring to the supply ring
 foreach side {-1 1} {
-    set x1 [expr {$side * ($ring_half_width - 0.3)}]
-    set x2 [expr {$side * $supply_right}]
-    rect metal1 [expr {min($x1, $x2)}] 2.0 [expr {max($x1, $x2)}] 3.0
-    rect metal1 [expr {min($x1, $x2)}] -3.0 [expr {max($x1, $x2)}] -2.0
+    foreach y {-2.5 2.5} {
+        rect metal1 [expr {$side * ($ring_half_width - 0.3)}] [expr {$y - 0.5}] [expr {$side * $supply_inner_x}] [expr {$y + 0.5}]
+    }
 }
-foreach member {RDa RDb} {
-    vwire metal3 $centre_x($member) [expr {$top_y($member) - 0.3}] [expr {$supply_top + 0.5}] 0.6
+
+# resistor dummies to the nearest vss
+foreach {cell centre base height} $dummy_ties {
+    if {$cell eq "rl_segment"} {
+        rect metal1 [expr {$centre - 0.5}] [expr {$base + $height - 0.3}] [expr {$centre + 0.5}] [expr {$supply_top_y + 0.1}]
+    } else {
+        rect metal1 [expr {$centre - 0.5}] [expr {$ring_half_height - 0.3}] [expr {$centre + 0.5}] [expr {$base + 0.1}]
+    }
 }
-foreach x [list [expr {$m7_left + 4.0}] [expr {$m7_right - 4.0}]] {
-    via2 $x $vdd_body_y
-    via2 $x $vdd_top_y
-    vwire metal3 $x [expr {$vdd_body_y - 0.3}] [expr {$supply_top + 0.5}] 0.6
+
+# ----------------------------------------------------------------------
+# Loads and stage-2 tail
+# ----------------------------------------------------------------------
+# The output loads sit on x = 0 above the pair, and M7 is drawn as two
+# halves in vdd wells of their own at either side. Each load drops to
+# its output's low track, outside the jump at x = 0, and returns to the
+# vss ring at the top.
+
+set m7_pitch   [expr {$m7_length + 0.29}]
+set m7_cell_w  [expr {$m7_half_nf * $m7_pitch + 1.14}]
+set m7_right   [expr {-$rl_left + 2.1 + 0.265}]
+set m7_left    [expr {-$m7_right - $m7_cell_w}]
+set m7_s2_y    [expr {$load_base + 0.475 + 0.25 * $m7_finger}]
+set m7_vdd_y   [expr {$load_base + 0.475 + 0.75 * $m7_finger}]
+set m7_pad_y   [expr {$load_base + $m7_finger + 0.68}]
+set m7_bus     1.8
+
+foreach {member net side} {RLa outn -1 RLb outp 1} {
+    set x [expr {$centre_x($member) + $side * 0.9}]
+    set counts [via_stack [expr {$x - 0.4}] [expr {$bottom_y($member) - 0.8}] [expr {$x + 0.4}] [expr {$bottom_y($member) + 0.8}]]
+    need_stack "$net, load bottom head" $counts $current_output
+    vwire metal3 $x [expr {$low_y - 0.6}] [expr {$bottom_y($member) + 0.8}] 0.8
+    need_width "$net, load to low track" metal3 0.8 $current_output
+    set count [via_array via2 [expr {$x - 0.34}] [expr {$low_y - 0.54}] [expr {$x + 0.34}] [expr {$low_y + 0.54}]]
+    need_cuts "$net, low track to load" via2 $count $current_output
+
+    set tie_x1 [expr {$centre_x($member) - 0.5}]
+    rect metal1 $tie_x1 [expr {$top_y($member) - 0.3}] [expr {$tie_x1 + 1.0}] [expr {$supply_top_y + 0.1}]
+    need_width "vss, load return" metal1 1.0 $current_output
 }
+
+# M7 halves, with the guard ring tied to the source stripes
+foreach origin [list $m7_left $m7_right] side {-1 1} {
+    place m7_half $origin $load_base
+    set first_x [expr {$origin + 0.57}]
+    set last_x  [expr {$first_x + $m7_half_nf * $m7_pitch}]
+    for {set stripe 0} {$stripe <= $m7_half_nf} {incr stripe} {
+        set x [expr {$first_x + $stripe * $m7_pitch}]
+        set bus_y [expr {$stripe % 2 ? $m7_s2_y : $m7_vdd_y}]
+        via1 $x [expr {$bus_y - 0.4}]
+        via1 $x [expr {$bus_y + 0.4}]
+        if {$stripe % 2 == 0} {
+            rect metal1 [expr {$x - 0.115}] [expr {$load_base - 0.1}] [expr {$x + 0.115}] [expr {$load_base + 0.6}]
+        }
+    }
+    hwire metal2 [expr {$first_x - 0.3}] [expr {$last_x + 0.3}] $m7_s2_y $m7_bus
+
+    # vdd bus out to the ring, up to metal3 just inside it
+    set outer [expr {$side * ($supply_inner_x - 0.4)}]
+    set inner [expr {$side < 0 ? $last_x + 0.3 : $first_x - 0.3}]
+    hwire metal2 $outer $inner $m7_vdd_y $m7_bus
+    set count [via_array via2 [expr {$side * ($supply_inner_x - 2.4)}] [expr {$m7_vdd_y - 0.8}] $outer [expr {$m7_vdd_y + 0.8}]]
+    rect metal3 [expr {$side * ($supply_inner_x - 2.46)}] [expr {$m7_vdd_y - 0.86}] [expr {$side * $supply_inner_x}] [expr {$m7_vdd_y + 0.86}]
+    need_cuts "vdd, M7 half to ring" via2 $count [expr {$current_stage2 / 2.0}]
+
+    # s2 down to the stage-2 pair's track
+    set x [expr {$side * $s2_end}]
+    set counts {}
+    foreach y [list $m7_s2_y $s2_y] {
+        lappend counts [via_array via2 [expr {$x - 0.44}] [expr {$y - 0.74}] [expr {$x + 0.44}] [expr {$y + 0.74}]]
+    }
+    vwire metal3 $x [expr {$s2_y - 0.8}] [expr {$m7_s2_y + 0.8}] 1.0
+    need_cuts "s2, M7 half to riser" via2 [lindex $counts 0] [expr {$current_stage2 / 2.0}]
+    need_cuts "s2, riser to track" via2 [lindex $counts 1] [expr {$current_stage2 / 2.0}]
+
+    # gate contacts, and a riser on the inner end to the ptail track
+    set x1 [expr {$origin + 0.735}]
+    set x2 [expr {$origin + 0.735 + ($m7_half_nf - 1) * $m7_pitch + 0.46}]
+    rect metal1 $x1 $m7_pad_y $x2 [expr {$m7_pad_y + 0.23}]
+    set riser_x [expr {$side < 0 ? $x2 - 0.23 : $x1 + 0.23}]
+    via1 $riser_x [expr {$m7_pad_y + 0.115}]
+    vwire metal2 $riser_x [expr {$m7_pad_y - 0.015}] [expr {$ptail_track + 0.25}] 0.32
+}
+need_cuts "s2, M7 drain stripes of a half" via1 [expr {2 * ($m7_half_nf / 2)}] [expr {$current_stage2 / 2.0}]
+need_cuts "vdd, M7 source stripes of a half" via1 [expr {2 * ($m7_half_nf / 2 + 1)}] [expr {$current_stage2 / 2.0}]
+need_width "s2 and vdd, M7 buses" metal2 $m7_bus [expr {$current_stage2 / 2.0}]
+set ptail_end [expr {$m7_right + 0.735 + 0.23}]
+hwire metal2 [expr {-$ptail_end - 0.16}] [expr {$ptail_end + 0.16}] $ptail_track 0.5
+
+# ----------------------------------------------------------------------
+# Gate tracks of stage 2
+# ----------------------------------------------------------------------
+# g2p leaves on the near track to the left edge and g2n on the near
+# track to the right edge. Each far track ends over the last unit.
+
+set g2_end [expr {$supply_inner_x - 0.7}]
+track_pair [list [expr {-$track_end}] $g2_end] \
+           [list [expr {-$g2_end}] $track_end] $g2_far $g2_near 0.5 0.5
 
 # ----------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------
+# Every pin reaches the cell's edge. fbp and fbn leave beside inp and inn,
+# and the top level draws the links between them.
 
-pin inp  metal3 [expr {-$strap_gate - 0.3}] -1.0 [expr {-$strap_gate + 0.3}] 1.0
-pin inn  metal3 [expr {$strap_gate - 0.3}] -1.0 [expr {$strap_gate + 0.3}] 1.0
-pin d1p  metal3 [expr {-$strap_drain - 0.3}] 8.0 [expr {-$strap_drain + 0.3}] 10.0
-pin d1n  metal3 [expr {$strap_drain - 0.3}] 8.0 [expr {$strap_drain + 0.3}] 10.0
-pin tail1 metal2 [expr {$pair_left - 1.5}] -0.5 [expr {$pair_left - 0.5}] 0.5
-pin fbp  metal1 [expr {$centre_x(RFa2) - 0.8}] [expr {$bottom_y(RFa2) - 0.4}] [expr {$centre_x(RFa2) + 0.8}] [expr {$bottom_y(RFa2) + 0.4}]
-pin fbn  metal1 [expr {$centre_x(RFb2) - 0.8}] [expr {$bottom_y(RFb2) - 0.4}] [expr {$centre_x(RFb2) + 0.8}] [expr {$bottom_y(RFb2) + 0.4}]
-pin outn metal2 [expr {$m2_right - 1.5}] [expr {$outn_y - 0.3}] [expr {$m2_right - 0.5}] [expr {$outn_y + 0.3}]
-pin outp metal2 [expr {$m2_right - 1.5}] [expr {$outp_y - 0.3}] [expr {$m2_right - 0.5}] [expr {$outp_y + 0.3}]
-pin vdd  metal2 [expr {$m7_left - 0.3}] [expr {$vdd_top_y - 0.4}] [expr {$m7_left + 1.0}] [expr {$vdd_top_y + 0.4}]
-pin vss  metal1 -2.0 [expr {-$ring_half_height}] 2.0 [expr {-$ring_half_height + 0.6}]
+set left   [expr {-$supply_outer_x}]
+set right  $supply_outer_x
+set bottom $supply_outer_y
+set top    $supply_edge_y
+set land_x [expr {$supply_inner_x - 0.7}]
+set land_y [expr {$supply_inner_y + 0.7}]
+set land_top [expr {$supply_top_y - 0.7}]
+
+# Pin that arrives on its own layer at (x, y), just inside the ring, and
+# leaves on metal4 in the given direction to the edge.
+proc edge_pin {name layer x y direction width} {
+    global left right bottom top
+    set half [expr {$width / 2.0 - 0.06}]
+    set kinds [dict get {metal2 {via2 via3} metal3 {via3}} $layer]
+    foreach kind $kinds {
+        via_array $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    set w [expr {$width / 2.0}]
+    switch $direction {
+        left  { rect metal4 $left [expr {$y - $w}] $x [expr {$y + $w}]
+                pin $name metal4 $left [expr {$y - $w}] [expr {$left + 1.0}] [expr {$y + $w}] }
+        right { rect metal4 $x [expr {$y - $w}] $right [expr {$y + $w}]
+                pin $name metal4 [expr {$right - 1.0}] [expr {$y - $w}] $right [expr {$y + $w}] }
+        down  { rect metal4 [expr {$x - $w}] $bottom [expr {$x + $w}] $y
+                pin $name metal4 [expr {$x - $w}] $bottom [expr {$x + $w}] [expr {$bottom + 1.0}] }
+        up    { rect metal4 [expr {$x - $w}] $y [expr {$x + $w}] $top
+                pin $name metal4 [expr {$x - $w}] [expr {$top - 1.0}] [expr {$x + $w}] $top }
+    }
+}
+
+# inputs and feedback ends
+foreach {input feedback side direction} {inp fbp -1 left inn fbn 1 right} {
+    set x [expr {$side * $land_x}]
+    hwire metal3 [expr {$side * $strap_gate}] $x $gate_far 0.6
+    edge_pin $input metal3 $x $gate_far $direction 0.6
+    edge_pin $feedback metal2 $x $feedback_track $direction 0.6
+}
+hwire metal2 [expr {-$land_x}] $fbp_inner $feedback_track 0.5
+hwire metal2 [expr {$centre_x(RFb2) - 0.25}] $land_x $feedback_track 0.5
+
+# drains and tail at the bottom
+foreach {net load} {d1p RDa d1n RDb} {
+    set x $centre_x($load)
+    vwire metal3 $x $land_y $drain_low $drain_narrow
+    edge_pin $net metal3 $x $land_y down 0.6
+}
+set tail_top    [expr {-$ring_half_height + 1.2}]
+set tail_bottom [expr {$supply_inner_y + 0.52}]
+vwire metal3 0 $tail_bottom [expr {$tail_y - 0.45}] $tail_width
+set count [via_array via3 [expr {-$tail_half}] $tail_bottom $tail_half $tail_top]
+need_cuts "tail1, riser to pin" via3 $count $current_tail
+need_width "tail1, pin" metal4 $tail_width $current_tail
+rect metal4 [expr {-$tail_width / 2.0}] $bottom [expr {$tail_width / 2.0}] $tail_top
+pin tail1 metal4 [expr {-$tail_width / 2.0}] $bottom [expr {$tail_width / 2.0}] [expr {$bottom + 1.0}]
+
+# stage 2
+foreach {net side direction} {g2p -1 left g2n 1 right} {
+    edge_pin $net metal2 [expr {$side * $land_x}] $g2_near $direction 0.6
+}
+foreach {net side} {outn -1 outp 1} {
+    set x [expr {$side * (-$rl_left + 1.05)}]
+    via2 $x $low_y
+    vwire metal3 $x [expr {$low_y - 0.3}] $land_top 0.6
+    edge_pin $net metal3 $x $land_top up 0.6
+}
+vwire metal2 0 [expr {$ptail_track - 0.25}] $land_top 0.5
+edge_pin ptail metal2 0 $land_top up 0.6
+
+# supplies
+pin vdd metal3 $left [expr {$top - 1.0}] [expr {$left + $supply_width}] $top
+pin vss metal1 [expr {-$supply_inner_x + 4.0}] $bottom [expr {-$supply_inner_x + 10.0}] [expr {$bottom + 1.0}]
 
 # ----------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------
 
-select top cell
 file mkdir [file dirname $output]
+set channel [open [file join [file dirname $output] current_paths.txt] w]
+puts $channel [join $current_table \n]
+close $channel
+
+select top cell
 gds write $output
 puts "wrote $output"
 quit -noprompt
