@@ -41,25 +41,25 @@ croute_outp  outp  vss 20f
 croute_outn  outn  vss 20f
 
 * core, to ground and common-mode nodes
-cwire_inp    inp   vss   {26f*core_wires}
-cwire_inn    inn   vss   {26f*core_wires}
-cwire_d1p    d1p   vss   {11f*core_wires}
-cwire_d1n    d1n   vss   {11f*core_wires}
-cwire_d1pt   d1p   tail1 {65f*core_wires}
-cwire_d1nt   d1n   tail1 {65f*core_wires}
-cwire_g2p    g2p   vss   {11f*core_wires}
-cwire_g2n    g2n   vss   {11f*core_wires}
-cwire_tail1  tail1 vss   {17f*core_wires}
-cwire_ptail  ptail vss   {27f*core_wires}
-cwire_outp   outp  vss   {36f*core_wires}
-cwire_outn   outn  vss   {36f*core_wires}
+cwire_inp    inp   vss   {32f*core_wires}
+cwire_inn    inn   vss   {32f*core_wires}
+cwire_d1p    d1p   vss   {7f*core_wires}
+cwire_d1n    d1n   vss   {7f*core_wires}
+cwire_d1pt   d1p   tail1 {67f*core_wires}
+cwire_d1nt   d1n   tail1 {67f*core_wires}
+cwire_g2p    g2p   vss   {20f*core_wires}
+cwire_g2n    g2n   vss   {20f*core_wires}
+cwire_tail1  tail1 vss   {37f*core_wires}
+cwire_ptail  ptail vss   {32f*core_wires}
+cwire_outp   outp  vss   {39f*core_wires}
+cwire_outn   outn  vss   {39f*core_wires}
 
 * core, couplings between signal nets
 cwire_in     inp   inn   {15f*core_wires}
-cwire_d1     d1p   d1n   {16f*core_wires}
-cwire_out    outp  outn  {7f*core_wires}
-cwire_fbp    d1p   inp   {9f*core_wires}
-cwire_fbn    d1n   inn   {9f*core_wires}
+cwire_d1     d1p   d1n   {18f*core_wires}
+cwire_out    outp  outn  {6f*core_wires}
+cwire_fbp    d1p   inp   {8f*core_wires}
+cwire_fbn    d1n   inn   {8f*core_wires}
 cwire_crossp d1n   inp   {4f*core_wires}
 cwire_crossn d1p   inn   {4f*core_wires}
 cwire_m2a    g2p   outn  {7f*core_wires}
