@@ -191,6 +191,13 @@ proc place {cell x y {orientation ""}} {
 
 set current_table {}
 
+# mcon cuts that the kit's generators draw, counted in their cells
+set mcon_m1_stripe  14
+set mcon_m2_stripe  25
+set mcon_m7_stripe  27
+set mcon_rd_head    96
+set mcon_rf_head    48
+
 proc need_cuts {path kind count current} {
     global current_table
     set limit [set ::limit_$kind]
@@ -363,6 +370,7 @@ foreach side {-1 1} {
 set tail_edge [expr {$tail_y + $body_bus / 2.0}]
 rect metal2 $active_left [expr {-$tail_edge}] $active_right $tail_edge
 need_cuts "tail1, source stripes" via1 [expr {4 * $pair_units}] $current_tail
+need_cuts "tail1, source stripes" mcon [expr {4 * $pair_units * $mcon_m1_stripe}] $current_tail
 need_width "tail1, plate either side of x = 0" metal2 [expr {2 * $tail_edge}] [expr {$current_tail / 2.0}]
 
 # substrate ring, with the dummies tied to it
@@ -471,6 +479,10 @@ foreach {net load segment} {d1p RDa RFa1 d1n RDb RFb1} {
         need_cuts "$net, row $row bus to riser" via2 $count [expr {$current_branch / 2.0}]
     }
     need_cuts "$net, drain stripes" via1 $pair_units $current_branch
+    need_cuts "$net, drain stripes" mcon [expr {$pair_units * $mcon_m1_stripe}] $current_branch
+    need_width "$net, drain stripe" metal1 0.23 [expr {$current_branch / $pair_units}]
+    need_width "$net, row bus at the riser" metal2 $body_bus [expr {$current_branch / 2.0}]
+    need_cuts "$net, drain load bottom head" mcon $mcon_rd_head $current_branch
 
     need_stack "$net, drain load bottom head" [head_stack $load bottom] $current_branch
 
@@ -486,6 +498,7 @@ foreach {net load segment} {d1p RDa RFa1 d1n RDb RFb1} {
 foreach load {RDa RDb} {
     set x $centre_x($load)
     need_stack "vdd, drain load top head" [head_stack $load top] $current_branch
+    need_cuts "vdd, drain load top head" mcon $mcon_rd_head $current_branch
     vwire metal3 $x [expr {$top_y($load) - 0.8}] [expr {$vdd_bar_bottom + 0.1}] $drain_width
     need_width "vdd, drain load to bar" metal3 $drain_width $current_branch
 }
@@ -575,6 +588,8 @@ foreach side {a b b a} {
 lappend m2_dummies $x
 place m2_dummy $x $stage2_base
 need_cuts "outp or outn, drain stripes of a unit" via1 [expr {$m2_unit_nf / 2}] [expr {$current_output / 2.0}]
+need_cuts "outp or outn, drain stripes of a unit" mcon [expr {$m2_unit_nf / 2 * $mcon_m2_stripe}] [expr {$current_output / 2.0}]
+need_width "outp or outn, output track" metal2 $track_width $current_output
 need_cuts "s2, M2 source stripes" via1 [expr {4 * ($m2_unit_nf / 2 + 1)}] $current_stage2
 
 # dummies shorted on one plate and tied to s2
@@ -697,6 +712,7 @@ foreach {member net side} {RLa outn -1 RLb outp 1} {
     set x [expr {$centre_x($member) + $side * 0.9}]
     set counts [via_stack [expr {$x - 0.4}] [expr {$bottom_y($member) - 0.8}] [expr {$x + 0.4}] [expr {$bottom_y($member) + 0.8}]]
     need_stack "$net, load bottom head" $counts $current_output
+    need_cuts "$net, load heads" mcon $mcon_rf_head $current_output
     vwire metal3 $x [expr {$low_y - 0.6}] [expr {$bottom_y($member) + 0.8}] 0.8
     need_width "$net, load to low track" metal3 0.8 $current_output
     set count [via_array via2 [expr {$x - 0.34}] [expr {$low_y - 0.54}] [expr {$x + 0.34}] [expr {$low_y + 0.54}]]
@@ -750,6 +766,7 @@ foreach origin [list $m7_left $m7_right] side {-1 1} {
     vwire metal2 $riser_x [expr {$m7_pad_y - 0.015}] [expr {$ptail_track + 0.25}] 0.32
 }
 need_cuts "s2, M7 drain stripes of a half" via1 [expr {2 * ($m7_half_nf / 2)}] [expr {$current_stage2 / 2.0}]
+need_cuts "s2, M7 drain stripes of a half" mcon [expr {$m7_half_nf / 2 * $mcon_m7_stripe}] [expr {$current_stage2 / 2.0}]
 need_cuts "vdd, M7 source stripes of a half" via1 [expr {2 * ($m7_half_nf / 2 + 1)}] [expr {$current_stage2 / 2.0}]
 need_width "s2 and vdd, M7 buses" metal2 $m7_bus [expr {$current_stage2 / 2.0}]
 set ptail_end [expr {$m7_right + 0.735 + 0.23}]
