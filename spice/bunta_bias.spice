@@ -12,7 +12,7 @@
 
 XMN1   ng  ng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.2 as=1.2 pd=9.2 ps=9.2 $ diode in strong inversion for a mobility-led slope, kept at l=2 since a longer channel steepens the slope
 XMN2   pg  ng  rs  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.4 as=2.4 pd=20 ps=20 $ K = 4
-XRCGM  rs  vss vss sky130_fd_pr__res_high_po w=2 l=37.2 $ sets Icgm to 20 uA
+XRCGM  rs  vss vss sky130_fd_pr__res_high_po w=2.85 l=53.52 $ 6.25 kohm with its head, sets Icgm to 20 uA
 XMP1   ng  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ 1:1 mirror, long since the low-Vt pMOS matches worst
 XMP2   pg  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 pd=60 ps=60 $ diode
 
@@ -31,12 +31,22 @@ XSTART_CGM pg  sx_cgm ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.
 * used because the low-Vt pMOS VSG falls about -0.3 %/K, three times the
 * slope of the nMOS VGS in this kit.
 
-XRVGS  vdd gv  vss sky130_fd_pr__res_high_po w=1 l=83.8 $ sets Ivgs to 20 uA
+* XRVGS is two equal segments of the kit's fixed 1.41 um width, each with
+* its own head, so the pair keeps the 27.6 kohm of the resistor it stands for.
+XRVGS1 vdd rvgs vss sky130_fd_pr__res_high_po w=1.41 l=58.71 $ half of 27.6 kohm with its head, sets Ivgs to 20 uA
+XRVGS2 rvgs gv  vss sky130_fd_pr__res_high_po w=1.41 l=58.71 $ matched to XRVGS1
 XMPA   nd  gv  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 ad=19.2 as=19.2 pd=160 ps=160 $ VSG reference, weak inversion for a steep slope
 XMPF   nv  nd  gv  gv  sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=32 ad=19.2 as=19.2 pd=160 ps=160 $ follower in its own well, so body effect leaves it headroom at ss_cold, wide so that nd keeps XMNM saturated at -40 C
 XMND   nv  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=9.6 as=9.6 pd=80 ps=80 $ diode, low Vt and wide for headroom at ss_cold
 XMNM   nd  nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=9.6 as=9.6 pd=80 ps=80 $ 1:1 into XMPA
-XCVGS  nd  vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the cell loop
+* Magic draws a MIM of at most 30 x 30 um, and LVS compares each unit's w
+* and l, so the capacitor is four units. The model adds 0.15 um of edge to
+* each side of every unit, so a unit is 24.93 um for the 5.03 pF of one
+* 50 um plate.
+XCVGS1 nd  vss sky130_fd_pr__cap_mim_m3_1 w=24.93 l=24.93 $ quarter of 5 pF, dominant pole of the cell loop
+XCVGS2 nd  vss sky130_fd_pr__cap_mim_m3_1 w=24.93 l=24.93 $ quarter of 5 pF
+XCVGS3 nd  vss sky130_fd_pr__cap_mim_m3_1 w=24.93 l=24.93 $ quarter of 5 pF
+XCVGS4 nd  vss sky130_fd_pr__cap_mim_m3_1 w=24.93 l=24.93 $ quarter of 5 pF
 
 * start-up
 XPU_VGS    sx_vgs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
@@ -162,14 +172,18 @@ XR3_6    r3_5   vss    vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm uni
 XP1    qa    refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=16 ad=2.4 as=2.4 pd=20 ps=20 $ 3 uA into qa
 XP2    qb    refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=16 ad=2.4 as=2.4 pd=20 ps=20 $ 3 uA into qb
 XP3    vocm  refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=16 nf=13 ad=2.0 as=2.0 pd=16 ps=16 $ 13 of the 16 fingers, sets 0.45 V
-XCREF  refp  vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                     $ 3.2 pF, dominant pole of the reference loop
+* four units of 19.93 um, 3.22 pF as one 40 um plate
+XCREF1 refp  vdd sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93                               $ quarter of 3.2 pF, dominant pole of the reference loop
+XCREF2 refp  vdd sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93                               $ quarter of 3.2 pF
+XCREF3 refp  vdd sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93                               $ quarter of 3.2 pF
+XCREF4 refp  vdd sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93                               $ quarter of 3.2 pF
 
 * amplifier, nMOS pair on qa and qb
 * qa goes to the side that drives refp, so a rise of qa above qb pulls
 * refp down and raises the current.
 XPT    refn  refp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.6 pd=8 ps=8   $ quarter of a branch
-XNTD   refn  refn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.2 as=1.2 pd=10 ps=10    $ diode, wide for a small VDSAT of XNT
-XNT    reft  refn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=2.4 as=2.4 pd=20 ps=20   $ tail, half a branch, saturated with qa near 0.45 V at 125 C
+XNTD   refn  refn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.8 as=4.8 pd=40 ps=40   $ diode, wide for a small VDSAT of XNT
+XNT    reft  refn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.6 as=9.6 pd=80 ps=80   $ tail, half a branch, near weak inversion so it stays saturated under the pair at 1.62 V, 125 C and low poly
 XNA    refp  qa   reft vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ low Vt for qa of 0.5 V at 125 C, area for 0.7 mV offset
 XNB    refm  qb   reft vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.8 as=4.8 pd=40 ps=40 $ matched to XNA
 XPMB   refm  refm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.6 pd=8 ps=8   $ diode at the current density of XP1, so refp rests at its own gate level

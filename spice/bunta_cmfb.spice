@@ -28,11 +28,17 @@ XMA ota vocm ts ts sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=1
 XMB vctl cm ts ts sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ matched to MA
 
 * mirror load
-XMLa ota ota vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ 5 uA diode, low Vt so ota sits well under the low-Vt pair
-XMLb vctl ota vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ matched to MLa
+XMLa ota ota vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.4 as=2.4 pd=20 ps=20 $ 5 uA diode, low Vt and wide so ota sits well under the low-Vt pair at ff and 125 C
+XMLb vctl ota vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.4 as=2.4 pd=20 ps=20 $ matched to MLa
 
 * dominant pole
-XCC vctl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, loop crossover near 30 MHz
+* Four units, since Magic draws a MIM of at most 30 x 30 um and LVS
+* compares each unit's size. With the 0.15 um of edge that the model adds
+* to each side, four of 18.93 um give the 2.91 pF of one 38 um plate.
+XCC1 vctl vss sky130_fd_pr__cap_mim_m3_1 w=18.93 l=18.93 $ quarter of 2.9 pF, loop crossover near 30 MHz
+XCC2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=18.93 l=18.93 $ quarter of 2.9 pF
+XCC3 vctl vss sky130_fd_pr__cap_mim_m3_1 w=18.93 l=18.93 $ quarter of 2.9 pF
+XCC4 vctl vss sky130_fd_pr__cap_mim_m3_1 w=18.93 l=18.93 $ quarter of 2.9 pF
 
 * ----------------------------------------------------------------------
 * Drive of the stage-2 tail
