@@ -32,8 +32,10 @@ rslope0 dslope0 slope0 1k
 rslope1 dslope1 slope1 1k
 rslope2 dslope2 slope2 1k
 
-* tester on the replica pin
-vibtest ibtest 0 0.9
+* replica pin
+* Tied to vss in operation, which turns the replica off. The trim alone
+* raises this source to the tester's 0.9 V.
+vibtest ibtest 0 0
 
 * limiting-amplifier inputs, 100 fF of MIM a side
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

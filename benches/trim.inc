@@ -5,15 +5,12 @@
 * the corner's own temperature and supply with the trimmed codes applied.
 * A failed op leaves the previous plot current, so each op is checked to
 * have made a plot of its own before its reading is used.
-* The tail devices are probed under xbunta.xtail unless the deck sets
-* trim_tail to the instance path of its own bunta_tail first.
+* The trim reads only i(vibtest), so it runs on extracted cells as well.
+* The fixture ties ibtest to vss as in operation, and every reset brings
+* that tie back, so the tester's 0.9 V is applied again after each one
+* and is gone once the trim has restored the corner.
 
 .control
-
-* tail instance
-if $?trim_tail = 0
-  set trim_tail = xbunta.xtail
-end
 
 * corner as given
 set plot_before = $curplot
@@ -34,6 +31,7 @@ alterparam slope = 4
 reset
 option temp = 27
 alter vsupply dc = 1.8
+alter vibtest dc = 0.9
 set plot_before = $curplot
 op
 strcmp plot_same $curplot $plot_before
@@ -59,6 +57,7 @@ while $code < 8
   reset
   option temp = 27
   alter vsupply dc = 1.8
+  alter vibtest dc = 0.9
   set plot_before = $curplot
   op
   strcmp plot_same $curplot $plot_before
@@ -132,6 +131,7 @@ alterparam slope = $trim_slope
 reset
 option temp = 27
 alter vsupply dc = 1.8
+alter vibtest dc = 0.9
 set plot_before = $curplot
 op
 strcmp plot_same $curplot $plot_before
@@ -141,23 +141,6 @@ if $plot_same = 0
 end
 let trim_r = -i(vibtest)*1e6
 set trim_reading = "$&trim_r"
-
-* tail current after the whole trim
-* Drain currents of the tail devices. They also carry the 4 uA that the
-* replica's level shift returns into tail1, 0.2 % of the tail.
-let trim_i1 = 1e99
-let trim_i1 = 1e3*(@m.{$trim_tail}.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.{$trim_tail}.xmbit2.msky130_fd_pr__nfet_01v8[id])
-if trim_i1 > 1e98
-  echo "Error: the tail current after the trim could not be computed"
-  quit 1
-end
-let trim_i1_error = 100*(trim_i1/2.5 - 1)
-set tail_trim = "$&trim_i1"
-set tail_error = "$&trim_i1_error"
-
-* replica tracking, tail against 32 readings
-let trim_replica_error = 100*(trim_i1/(0.032*$trim_reading) - 1)
-set replica_error = "$&trim_replica_error"
 
 * back to the corner
 reset
@@ -171,7 +154,4 @@ echo "run_vdd = $vcorner"
 echo "run_temp_c = $tcorner"
 echo "r0_ua = $r0"
 echo "trim_reading_ua = $trim_reading"
-echo "tail_trim_ma = $tail_trim"
-echo "tail_error_pct = $tail_error"
-echo "replica_error_pct = $replica_error"
 .endc

@@ -421,6 +421,74 @@ test trim-4.10 {an empty ngspice result fails} -setup {
 } -returnCodes error -match glob -result {ngspice log '*' is empty}
 
 # ----------------------------------------------------------------------
+# In-deck trim on the stand-in die
+# ----------------------------------------------------------------------
+
+# The bench fixture, the trim include and a die whose replica sinks only
+# while ibtest is above 0.45 V, run at 125 C and 1.62 V. The deck reads
+# the pin, the temperature and the supply once the trim has restored the
+# corner.
+proc in_deck_trim {name sink} {
+    set die [stub_die $name $sink]
+    set folder [file join $::scratch run_$name]
+    trim::prepare_folder $folder
+    set table_path [file join $folder table.inc]
+    measure::write_slope_table $table_path $::table
+    set lines [list \
+        "bunta in-deck trim on the stand-in die" \
+        [trim::header tt] \
+        ".temp 125" \
+        ".param vdd=1.62" \
+        ".include [file join $die spice bunta.spice]" \
+        ".include [file join $::root benches fixture.inc]" \
+        "xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta" \
+        ".include $table_path" \
+        ".include [file join $::root benches trim.inc]" \
+        ".control" \
+        "op" \
+        "let after_ua = abs(1e6*i(vibtest))" \
+        "echo \"after_ibtest_v = \$&v(ibtest)\"" \
+        "echo \"after_reading_ua = \$&after_ua\"" \
+        "echo \"after_temp_c = \$&v(tprobe)\"" \
+        "echo \"after_vdd = \$&v(vdd)\"" \
+        ".endc" \
+        ".end"]
+    set log [trim::simulate $folder deck [join $lines \n]]
+    set figures [measure::log_figures $log {r0_ua mag_code slope_code trim_reading_ua
+        after_ibtest_v after_reading_ua after_temp_c after_vdd}]
+    set result {}
+    dict for {figure value} $figures {
+        lappend result $figure [format %.3f $value]
+    }
+    return $result
+}
+
+test trim-6.1 {the in-deck trim reads with the tester at 0.9 V and leaves ibtest on vss at the corner} -body {
+    in_deck_trim tester_only {12.5e-6 * u(v(ibtest) - 0.45)}
+} -result {r0_ua 87.500 mag_code 2.000 slope_code 3.000 trim_reading_ua 72.750\
+    after_ibtest_v 0.000 after_reading_ua 0.000 after_temp_c 125.000 after_vdd 1.620}
+
+# ngspice stops with exit status 1 on the refusal, so the reason is read
+# from the deck's own log.
+proc refusal_line {name} {
+    set path [file join $::scratch run_$name deck.log]
+    if {![file isfile $path]} {
+        return "(no log $path)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Error: no magnitude code.*$} $text line]} {
+        return "(no refusal in $path)"
+    }
+    return $line
+}
+
+test trim-6.2 {a die that sinks only with the pin on vss is refused by the in-deck trim} -body {
+    list [catch {in_deck_trim pin_low {12.5e-6 * u(0.45 - v(ibtest))}}] [refusal_line pin_low]
+} -match regexp -result {^1 \{Error: no magnitude code brings ibtest within half a step of 78\.125 uA, the readings run from -?0 to -?0 uA \(R0 = -?0 uA\)\}$}
+
+# ----------------------------------------------------------------------
 # Tester against the in-deck trim
 # ----------------------------------------------------------------------
 
