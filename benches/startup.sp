@@ -17,6 +17,9 @@ xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
 iph inp sub dc 0
 
 * running state of both bias cells and the reference, from an op at tt
+* Every net named here must carry a label in the layout of its cell.
+* ngspice drops a nodeset on a net that it cannot find with no more than
+* a warning, so the control block reads each net back after the op.
 .nodeset v(xbunta.xbias.ng)   = 0.84
 .nodeset v(xbunta.xbias.pg)   = {vdd - 0.80}
 .nodeset v(xbunta.xbias.gv)   = {vdd - 0.56}
@@ -39,9 +42,12 @@ iph inp sub dc 0
 * Settled values
 * ----------------------------------------------------------------------
 * The reference is the running state held by the nodesets, never the
-* final value of a ramp, so a cell that stays off cannot pass.
+* final value of a ramp, so a cell that stays off cannot pass. Each
+* quantity is a voltage on a labelled net, so the bench runs on drawn
+* cells too. The tail is the drop across RD, which carries the drain
+* current while RF carries none. The constant-gm current is the voltage
+* on XRCGM and the VSG/R current the drop across XRVGS.
 
-* tail current as the sum of the four tail devices
 set plot_before = $curplot
 op
 strcmp plot_same $curplot $plot_before
@@ -49,39 +55,48 @@ if $plot_same = 0
   echo "Error: the reference operating point did not run"
   quit 1
 end
-let reference_tail = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
-let reference_cgm  = abs(@m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
-let reference_vgs  = abs(@m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
-let reference_ref  = abs(@m.xbunta.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
-let reference_ocm  = (v(outp) + v(outn))/2
-let start_cgm_op   = abs(@m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id])
-let start_vgs_op   = abs(@m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id])
-let start_ref_op   = abs(@m.xbunta.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id])
 
-if reference_tail < 1m or reference_cgm < 5u or reference_vgs < 5u or reference_ref < 1u
-  echo "Error: the operating point did not find both bias cells and the reference running"
+* nodeset nets, as listed above
+foreach net xbunta.xbias.ng xbunta.xbias.pg xbunta.xbias.gv xbunta.xbias.nd xbunta.xbias.nv xbunta.xbias.refp xbunta.xbias.refm xbunta.xbias.qa xbunta.xbias.qb xbunta.xbias.reft xbunta.xbias.refn xbunta.vocm
+  let nodeset_level = 1e99
+  let nodeset_level = v($net)
+  if nodeset_level > 1e98
+    echo "Error: the nodeset net $net is missing, so ngspice ignored its nodeset"
+    quit 1
+  end
+end
+
+* sentinels
+let reference_tail = -1e99
+let reference_cgm  = -1e99
+let reference_vgs  = -1e99
+let reference_vocm = -1e99
+let reference_ocm  = -1e99
+let reference_tail = v(vdd) - (v(xbunta.d1p) + v(xbunta.d1n))/2
+let reference_cgm  = v(xbunta.xbias.rs)
+let reference_vgs  = v(vdd) - v(xbunta.xbias.gv)
+let reference_vocm = v(xbunta.vocm)
+let reference_ocm  = (v(outp) + v(outn))/2
+
+* About a tenth of the running drops, and 0.3 V of VOCM
+if reference_tail < 0.03 or reference_cgm < 0.015 or reference_vgs < 0.06 or reference_vocm < 0.3 or reference_ocm < 0.3
+  echo "Error: the operating point did not find both bias cells, the reference and the tail running"
   quit 1
 end
 
 set reference_tail = "$&reference_tail"
 set reference_cgm  = "$&reference_cgm"
 set reference_vgs  = "$&reference_vgs"
-set reference_ref  = "$&reference_ref"
+set reference_vocm = "$&reference_vocm"
 set reference_ocm  = "$&reference_ocm"
 
-let tail_ma       = reference_tail*1e3
-let cgm_ua        = reference_cgm*1e6
-let vgs_ua        = reference_vgs*1e6
-let ref_ua        = reference_ref*1e6
 let ocm_error_pct = 100*(reference_ocm/0.45 - 1)
-let start_op_pct  = 100*max(max(start_cgm_op/reference_cgm, start_vgs_op/reference_vgs), start_ref_op/reference_ref)
-echo "reference_tail_ma = $&tail_ma"
-echo "reference_cgm_ua = $&cgm_ua"
-echo "reference_vgs_ua = $&vgs_ua"
-echo "reference_ref_ua = $&ref_ua"
+echo "reference_rd_drop_v = $&reference_tail"
+echo "reference_rcgm_v = $&reference_cgm"
+echo "reference_rvgs_v = $&reference_vgs"
+echo "vocm_v = $&reference_vocm"
 echo "ocm_v = $&reference_ocm"
 echo "ocm_error_pct = $&ocm_error_pct"
-echo "start_op_pct = $&start_op_pct"
 
 * ----------------------------------------------------------------------
 * Supply ramps from 0 V
@@ -91,18 +106,11 @@ echo "start_op_pct = $&start_op_pct"
 * nodesets as initial conditions and start the cells in their running
 * state.
 
-save v(outp) v(outn)
-save @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id]
-save @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
-save @m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id] @m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id]
-save @m.xbunta.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbunta.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(outp) v(outn) v(xbunta.d1p) v(xbunta.d1n)
+save v(xbunta.xbias.rs) v(xbunta.xbias.gv) v(xbunta.vocm)
 
 alter vsupply dc = 0
-set settle_worst    = 0
-set start_cgm_worst = 0
-set start_vgs_worst = 0
-set start_ref_worst = 0
+set settle_worst = 0
 
 foreach run 1 2
   if $run = 1
@@ -132,25 +140,25 @@ foreach run 1 2
     quit 1
   end
 
-  * the four quantities
-  let trace_tail = @m.xbunta.xtail.xmfixed.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit0.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit1.msky130_fd_pr__nfet_01v8[id] + @m.xbunta.xtail.xmbit2.msky130_fd_pr__nfet_01v8[id]
-  let trace_cgm  = abs(@m.xbunta.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
-  let trace_vgs  = abs(@m.xbunta.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id])
-  let trace_ref  = abs(@m.xbunta.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+  * the five quantities
+  let trace_tail = v(vdd) - (v(xbunta.d1p) + v(xbunta.d1n))/2
+  let trace_cgm  = v(xbunta.xbias.rs)
+  let trace_vgs  = v(vdd) - v(xbunta.xbias.gv)
+  let trace_vocm = v(xbunta.vocm)
   let trace_ocm  = (v(outp) + v(outn))/2
 
   * settled values
   let target_tail = $reference_tail
   let target_cgm  = $reference_cgm
   let target_vgs  = $reference_vgs
-  let target_ref  = $reference_ref
+  let target_vocm = $reference_vocm
   let target_ocm  = $reference_ocm
 
   * Settling counts from the end of the ramp, and a quantity still
   * outside its band at the last point is given the whole run length.
   let index = vector(points)
   let settle_run = 0
-  foreach quantity tail cgm vgs ref ocm
+  foreach quantity tail cgm vgs vocm ocm
     let trace    = trace_$quantity
     let target   = target_$quantity
     let outside  = abs(trace - target) gt 0.02*abs(target)
@@ -169,64 +177,12 @@ foreach run 1 2
   if settle_run > $settle_worst
     set settle_worst = "$&settle_run"
   end
-
-  * start-up devices after settling
-  let cgm_final     = trace_cgm[points - 1]
-  let vgs_final     = trace_vgs[points - 1]
-  let ref_final     = trace_ref[points - 1]
-  let start_cgm_end = abs(@m.xbunta.xbias.xstart_cgm.msky130_fd_pr__nfet_01v8[id][points - 1])
-  let start_vgs_end = abs(@m.xbunta.xbias.xstart_vgs.msky130_fd_pr__nfet_01v8[id][points - 1])
-  let start_ref_end = abs(@m.xbunta.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id][points - 1])
-  let cgm_final_ua  = cgm_final*1e6
-  let vgs_final_ua  = vgs_final*1e6
-  let ref_final_ua  = ref_final*1e6
-  let start_cgm_pct = 100*start_cgm_end/max(cgm_final, 1e-12)
-  let start_vgs_pct = 100*start_vgs_end/max(vgs_final, 1e-12)
-  let start_ref_pct = 100*start_ref_end/max(ref_final, 1e-12)
-
-  * A cell left below half its current is off, and its start-up share
-  * is then given as 100 %, since the ratio of two leakages means nothing.
-  if cgm_final < 0.5*target_cgm
-    let start_cgm_pct = 100
-  end
-  if vgs_final < 0.5*target_vgs
-    let start_vgs_pct = 100
-  end
-  if ref_final < 0.5*target_ref
-    let start_ref_pct = 100
-  end
-  echo "cgm_final_{$ramp}_ua = $&cgm_final_ua"
-  echo "vgs_final_{$ramp}_ua = $&vgs_final_ua"
-  echo "ref_final_{$ramp}_ua = $&ref_final_ua"
-  echo "start_cgm_{$ramp}_pct = $&start_cgm_pct"
-  echo "start_vgs_{$ramp}_pct = $&start_vgs_pct"
-  echo "start_ref_{$ramp}_pct = $&start_ref_pct"
-  if start_cgm_pct > $start_cgm_worst
-    set start_cgm_worst = "$&start_cgm_pct"
-  end
-  if start_vgs_pct > $start_vgs_worst
-    set start_vgs_worst = "$&start_vgs_pct"
-  end
-  if start_ref_pct > $start_ref_worst
-    set start_ref_worst = "$&start_ref_pct"
-  end
 end
 
 * ----------------------------------------------------------------------
-* Figures
+* Figure
 * ----------------------------------------------------------------------
 
 echo "settle_us = $settle_worst"
-echo "start_cgm_pct = $start_cgm_worst"
-echo "start_vgs_pct = $start_vgs_worst"
-echo "start_ref_pct = $start_ref_worst"
-set start_device_worst = $start_cgm_worst
-if $start_vgs_worst > $start_device_worst
-  set start_device_worst = $start_vgs_worst
-end
-if $start_ref_worst > $start_device_worst
-  set start_device_worst = $start_ref_worst
-end
-echo "start_device_pct = $start_device_worst"
 .endc
 .end

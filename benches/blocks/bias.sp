@@ -36,6 +36,16 @@ foreach code 0 4 7
     let istr = @m.xbias.xstart_ref.msky130_fd_pr__nfet_01v8[id]*1e6
     echo "nodes gv $&v(xbias.gv) nd $&v(xbias.nd) nv $&v(xbias.nv) sx $&v(xbias.sx_vgs)"
     echo "code $code temp $t icgm_ua = $&icgm ivgs_ua = $&ivgs iref_ua = $&iref start_cgm_ua = $&istc start_vgs_ua = $&istv start_ref_ua = $&istr nsum = $&v(nsum) nbias = $&v(nbias) vocm = $&v(vocm)"
+
+    * cell currents at the insertion temperature
+    if $code = 4
+      if $t = 27
+        let icgm_27 = -icgm
+        let ivgs_27 = -ivgs
+        echo "icgm_ua = $&icgm_27"
+        echo "ivgs_ua = $&ivgs_27"
+      end
+    end
   end
 end
 
