@@ -68,23 +68,9 @@ if real(frequency[length(frequency) - 1]) < 0.999*$sweep_stop
   quit 1
 end
 
-* midband
+* midband and -3 dB edge
 let zt = db(v(outp) - v(outn))
-let zt_mid = -1e99
-meas ac zt_mid find zt at=1meg
-if zt_mid < -1e98
-  echo "Error: the measure zt_mid failed"
-  quit 1
-end
-
-* -3 dB edge
-let zt_edge = zt_mid - 3
-let f3db = -1
-meas ac f3db when zt=zt_edge fall=1
-if f3db le 0
-  echo "Error: the measure f3db failed, no -3 dB point in the sweep"
-  quit 1
-end
+.include benches/bandwidth.inc
 
 * peak
 let zt_peak = -1e99

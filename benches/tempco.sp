@@ -54,23 +54,10 @@ while $index <= 8
     quit 1
   end
 
-  * midband
+  * midband and -3 dB edge
   let zt = db(v(outp) - v(outn))
-  let zt_mid = -1e99
-  meas ac zt_mid find zt at=1meg
-  if zt_mid < -1e98
-    echo "Error: the measure zt_mid failed at $t C"
-    quit 1
-  end
-
-  * -3 dB edge
-  let zt_edge = zt_mid - 3
-  let f3db = -1
-  meas ac f3db when zt=zt_edge fall=1
-  if f3db le 0
-    echo "Error: the measure f3db failed at $t C, no -3 dB point in the sweep"
-    quit 1
-  end
+  set bandwidth_case = "at $t degrees"
+.include benches/bandwidth.inc
 
   * extremes
   let bw = f3db/1e6
@@ -116,23 +103,10 @@ while $code < 8
       quit 1
     end
 
-    * midband
+    * midband and -3 dB edge
     let zt = db(v(outp) - v(outn))
-    let zt_mid = -1e99
-    meas ac zt_mid find zt at=1meg
-    if zt_mid < -1e98
-      echo "Error: the measure zt_mid failed at slope code $code and $t C"
-      quit 1
-    end
-
-    * -3 dB edge
-    let zt_edge = zt_mid - 3
-    let f3db = -1
-    meas ac f3db when zt=zt_edge fall=1
-    if f3db le 0
-      echo "Error: the measure f3db failed at slope code $code and $t C, no -3 dB point in the sweep"
-      quit 1
-    end
+    set bandwidth_case = "at slope code $code and $t degrees"
+.include benches/bandwidth.inc
     set bw_$t = "$&f3db"
   end
   let slope_pct = 100*($bw_60 - $bw_40)/20/$bw_50

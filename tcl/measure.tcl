@@ -1,17 +1,16 @@
 # ----------------------------------------------------------------------
-# measure.tcl  ngspice figures, bandwidth and trim code picks
+# measure.tcl  ngspice figures and trim code picks
 # ----------------------------------------------------------------------
 
 package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export number text_figures log_figures bandwidth \
-        nearest_index magnitude_code magnitude_reach slope_code table_code \
-        slope_table_code write_slope_table read_slope_table
+    namespace export number text_figures log_figures nearest_index \
+        magnitude_reach slope_code table_code slope_table_code \
+        write_slope_table read_slope_table
 
     variable code_count    8
-    variable half_power_db [expr {10.0 * log10(2.0)}]
     variable decimal_form  {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -86,65 +85,6 @@ proc measure::log_figures {path names} {
 }
 
 # ----------------------------------------------------------------------
-# Bandwidth
-# ----------------------------------------------------------------------
-
-# The reference is the first (lowest) frequency. The -3 dB point is
-# taken at half power (3.0103 dB down), so a single pole returns its
-# corner exactly, and is interpolated in dB against log frequency.
-proc measure::bandwidth {frequencies magnitudes scale} {
-    variable half_power_db
-
-    if {$scale ni {linear db}} {
-        error "magnitude scale must be linear or db, not '$scale'"
-    }
-    set count [llength $frequencies]
-    if {$count != [llength $magnitudes]} {
-        error "response has $count frequencies but [llength $magnitudes] magnitudes"
-    }
-    if {$count < 2} {
-        error "response has $count points, at least 2 are needed"
-    }
-    set frequencies [numbers $frequencies "frequency"]
-    set magnitudes  [numbers $magnitudes "magnitude"]
-
-    set previous 0.0
-    foreach frequency $frequencies {
-        if {$frequency <= $previous} {
-            error "frequencies must be positive and rising, got $frequency after $previous"
-        }
-        set previous $frequency
-    }
-
-    set levels {}
-    foreach magnitude $magnitudes {
-        if {$scale eq "db"} {
-            lappend levels $magnitude
-        } elseif {$magnitude <= 0.0} {
-            error "linear magnitude must be positive, got $magnitude"
-        } else {
-            lappend levels [expr {20.0 * log10($magnitude)}]
-        }
-    }
-
-    set threshold [expr {[lindex $levels 0] - $half_power_db}]
-    for {set i 1} {$i < $count} {incr i} {
-        set upper [lindex $levels $i]
-        if {$upper > $threshold} {
-            continue
-        }
-        set lower     [lindex $levels [expr {$i - 1}]]
-        set fraction  [expr {($lower - $threshold) / ($lower - $upper)}]
-        set low_log   [expr {log10([lindex $frequencies [expr {$i - 1}]])}]
-        set high_log  [expr {log10([lindex $frequencies $i])}]
-        return [expr {10.0 ** ($low_log + $fraction * ($high_log - $low_log))}]
-    }
-    error [format "response never falls 3 dB below its low-frequency value\
-        (%.3g dB at %.4g, %.3g dB at %.4g)" [lindex $levels 0] [lindex $frequencies 0] \
-        [lindex $levels end] [lindex $frequencies end]]
-}
-
-# ----------------------------------------------------------------------
 # Code picks
 # ----------------------------------------------------------------------
 
@@ -181,11 +121,6 @@ proc measure::check_code_count {values what} {
     if {[llength $values] != $code_count} {
         error "expected $code_count $what, one for each code, got [llength $values]"
     }
-}
-
-proc measure::magnitude_code {readings target} {
-    check_code_count $readings "readings"
-    return [nearest_index $readings $target]
 }
 
 # A target between two readings is always within half a step of the

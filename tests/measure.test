@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# measure.test  figures, bandwidth, code picks and slope table
+# measure.test  figures, -3 dB include, code picks and slope table
 # ----------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -11,56 +11,12 @@ set scratch [file join $cases tmp measure_[pid]]
 source [file join $root tcl measure.tcl]
 file mkdir $scratch
 
-# ----------------------------------------------------------------------
-# Synthetic responses
-# ----------------------------------------------------------------------
-
-proc log_grid {start stop per_decade} {
-    set decades [expr {log10($stop / double($start))}]
-    set count [expr {int(round($decades * $per_decade))}]
-    set frequencies {}
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend frequencies [expr {$start * 10.0 ** ($i / double($per_decade))}]
+# Within a fraction of the expected value, or the reason why not.
+proc near {value expected fraction} {
+    if {abs($value - $expected) <= $fraction * abs($expected)} {
+        return ok
     }
-    return $frequencies
-}
-
-proc single_pole {frequencies corner} {
-    set magnitudes {}
-    foreach f $frequencies {
-        lappend magnitudes [expr {1.0 / sqrt(1.0 + ($f / $corner) ** 2)}]
-    }
-    return $magnitudes
-}
-
-proc two_pole {frequencies first second} {
-    set magnitudes {}
-    foreach f $frequencies {
-        lappend magnitudes [expr {1.0 / sqrt((1.0 + ($f / $first) ** 2) * (1.0 + ($f / $second) ** 2))}]
-    }
-    return $magnitudes
-}
-
-# Second order at Q = 1/sqrt(2) (Butterworth), whose -3 dB point is f0.
-proc butterworth {frequencies natural} {
-    set magnitudes {}
-    foreach f $frequencies {
-        set x [expr {$f / $natural}]
-        lappend magnitudes [expr {1.0 / sqrt((1.0 - $x * $x) ** 2 + 2.0 * $x * $x)}]
-    }
-    return $magnitudes
-}
-
-proc to_db {magnitudes} {
-    set levels {}
-    foreach magnitude $magnitudes {
-        lappend levels [expr {20.0 * log10($magnitude)}]
-    }
-    return $levels
-}
-
-proc relative_error {value expected} {
-    return [expr {abs($value / $expected - 1.0)}]
+    return "$value, not $expected within [expr {100.0 * $fraction}] %"
 }
 
 proc write_text {path text} {
@@ -75,8 +31,6 @@ proc read_text {path} {
     close $channel
     return $text
 }
-
-set grid [log_grid 1e6 10e9 20]
 
 # broken runs, each one line away from the good log
 set good_log [read_text [file join $cases ngspice_ac.txt]]
@@ -137,93 +91,126 @@ test measure-1.10 {names match in any case, only requested figures are checked} 
 } -result {bw_mhz 150.0}
 
 # ----------------------------------------------------------------------
-# Bandwidth
+# -3 dB include
 # ----------------------------------------------------------------------
+# Worked out in the comments of tests/cases/bandwidth_known.sp. The
+# deck's linear interpolation between points 40 to the decade stays
+# within 0.06 % of each, and half power on the single pole would read
+# 0.24 % high.
 
-test measure-2.1 {single pole at 137 MHz, linear magnitude, within 1 %} -body {
-    set bandwidth [measure::bandwidth $grid [single_pole $grid 137e6] linear]
-    expr {[relative_error $bandwidth 137e6] < 0.01}
-} -result 1
+set known_one_pole_mhz 99.773
+set known_two_pole_mhz 128.46
+set known_dip_mhz      20.767
+set known_peaked_mhz   148.39
+set tolerance          0.001
 
-test measure-2.2 {single pole given in dB gives the linear answer} -body {
-    set magnitudes [single_pole $grid 137e6]
-    set linear [measure::bandwidth $grid $magnitudes linear]
-    set db [measure::bandwidth $grid [to_db $magnitudes] db]
-    expr {[relative_error $db $linear] < 1e-9 && [relative_error $db 137e6] < 0.01}
-} -result 1
+# decks and the number of sweeps each measures
+set bandwidth_decks [list \
+    ac.sp            1 \
+    tempco.sp        2 \
+    model/blocks.inc 1 \
+    plots/bw_temp.sp 1 \
+    blocks/core.sp   1]
 
-test measure-2.3 {single pole on the ac bench grid of 40 points a decade, within 0.1 %} -body {
-    set fine [log_grid 1.3e6 3e9 40]
-    set bandwidth [measure::bandwidth $fine [single_pole $fine 137e6] linear]
-    expr {[relative_error $bandwidth 137e6] < 0.001}
-} -result 1
-
-test measure-2.4 {two real poles at 100 and 300 MHz, within 1 %} -body {
-    # (1 + u/a)(1 + u/b) = 2 with u = f^2, a = 100 MHz^2, b = 300 MHz^2
-    set a 1e16
-    set b 9e16
-    set quadratic [expr {1.0 / ($a * $b)}]
-    set linear [expr {1.0 / $a + 1.0 / $b}]
-    set u [expr {(-$linear + sqrt($linear ** 2 + 4.0 * $quadratic)) / (2.0 * $quadratic)}]
-    set expected [expr {sqrt($u)}]
-    set bandwidth [measure::bandwidth $grid [two_pole $grid 100e6 300e6] linear]
-    list [format %.1f [expr {$expected / 1e6}]] [expr {[relative_error $bandwidth $expected] < 0.01}]
-} -result {91.2 1}
-
-test measure-2.5 {Butterworth at 150 MHz returns 150 MHz, within 1 %} -body {
-    set bandwidth [measure::bandwidth $grid [butterworth $grid 150e6] linear]
-    expr {[relative_error $bandwidth 150e6] < 0.01}
-} -result 1
-
-test measure-2.6 {peaked response is measured from its low-frequency value} -body {
-    # Q = 2 peaks by 6.3 dB, and its half-power point lies at 1.4845 f0.
-    set magnitudes {}
-    foreach f $grid {
-        set x [expr {$f / 100e6}]
-        lappend magnitudes [expr {1.0 / sqrt((1.0 - $x * $x) ** 2 + ($x / 2.0) ** 2)}]
+# Runs a deck of tests/cases in its own folder with signoff's start-up
+# lines, and returns the exit status and the log. ngspice reads the
+# .spiceinit of its working folder before SPICE_USERINIT_DIR, so both
+# point at that folder, and the compatibility note in the log shows
+# that the file was read.
+proc run_case {name} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH, so $name cannot run"
     }
-    set bandwidth [measure::bandwidth $grid $magnitudes linear]
-    expr {[relative_error $bandwidth 148.45e6] < 0.01}
-} -result 1
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] [join {
+        "set num_threads=1"
+        "set ng_nomodcheck"
+        "set norefvalue"
+        "set numdgt=10"
+        "set ngbehavior=hsa"
+        ""} \n]
+    set log [file join $folder $name.log]
 
-test measure-2.7 {a response that never falls 3 dB fails} -body {
-    set magnitudes {}
-    foreach f $grid {
-        lappend magnitudes [expr {1.0 / sqrt(1.0 + 0.9 * ($f / 1e9) ** 2 / (1.0 + ($f / 1e9) ** 2))}]
+    set saved [array get ::env SPICE_USERINIT_DIR]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file join $::cases $name.sp] >& $log}]
+    cd $here
+    unset ::env(SPICE_USERINIT_DIR)
+    array set ::env $saved
+
+    if {![file isfile $log]} {
+        error "ngspice wrote no log for $name"
     }
-    measure::bandwidth $grid $magnitudes linear
-} -returnCodes error -match glob -result {response never falls 3 dB below its low-frequency value*}
+    if {![string match "*Compatibility modes selected: hs a*" [read_text $log]]} {
+        error "ngspice did not read [file join $folder .spiceinit]"
+    }
+    return [list $status $log]
+}
 
-test measure-2.8 {a response that falls 2.9 dB fails} -body {
-    measure::bandwidth {1e6 1e7 1e8 1e9} {0 -1 -2 -2.9} db
-} -returnCodes error -match glob -result {response never falls 3 dB*}
+# The known deck runs once and its log serves every case.
+proc known_bandwidths {} {
+    if {![info exists ::known_bandwidths]} {
+        lassign [run_case bandwidth_known] status log
+        if {$status != 0} {
+            error "ngspice failed on bandwidth_known.sp, see $log"
+        }
+        set ::known_bandwidths [measure::log_figures $log \
+            {one_pole_mhz two_pole_mhz dip_mhz peaked_mhz peaked_mid_db}]
+    }
+    return $::known_bandwidths
+}
 
-test measure-2.9 {lists of different length fail} -body {
-    measure::bandwidth {1e6 1e7 1e8} {1 0.5} linear
-} -returnCodes error -result {response has 3 frequencies but 2 magnitudes}
+test measure-2.1 {every bandwidth of the benches is taken by bandwidth.inc} -body {
+    set found {}
+    foreach {deck uses} $bandwidth_decks {
+        set text [read_text [file join $root benches $deck]]
+        lappend found $deck [regexp -all -line {^\s*\.include\s+\S*bandwidth\.inc\s*$} $text]
+    }
+    set others {}
+    foreach path [glob [file join $root benches *] [file join $root benches * *]] {
+        if {[file isfile $path] && [file tail $path] ne "bandwidth.inc"
+                && [regexp -line {^\s*meas\s+ac\s+\S+\s+when\s+zt\M} [read_text $path]]} {
+            lappend others [file tail $path]
+        }
+    }
+    list $found $others
+} -result [list $bandwidth_decks {}]
 
-test measure-2.10 {a single point fails} -body {
-    measure::bandwidth {1e6} {1} linear
-} -returnCodes error -result {response has 1 points, at least 2 are needed}
+test measure-2.2 {a single pole at 100 MHz gives its known edge, 3.00 dB down} -body {
+    near [dict get [known_bandwidths] one_pole_mhz] $known_one_pole_mhz $tolerance
+} -result ok
 
-test measure-2.11 {a non-number fails} -body {
-    measure::bandwidth {1e6 1e7 1e8} {1 nan 0.1} linear
-} -returnCodes error -result {magnitude is not a number: 'nan'}
+test measure-2.3 {two poles at 200 MHz give their known edge} -body {
+    near [dict get [known_bandwidths] two_pole_mhz] $known_two_pole_mhz $tolerance
+} -result ok
 
-test measure-2.12 {falling or repeated frequencies fail} -body {
-    measure::bandwidth {1e6 1e8 1e7} {1 0.9 0.1} linear
-} -returnCodes error -match glob -result {frequencies must be positive and rising*}
+test measure-2.4 {a response that dips and recovers gives its first falling crossing} -body {
+    # The rising crossing lies at 43.37 MHz and the last fall at 997.8 MHz.
+    near [dict get [known_bandwidths] dip_mhz] $known_dip_mhz $tolerance
+} -result ok
 
-test measure-2.13 {an unknown scale and a non-positive linear magnitude fail} -body {
-    list [catch {measure::bandwidth {1e6 1e7} {1 0.1} dbv}] \
-        [catch {measure::bandwidth {1e6 1e7} {1 0} linear}]
-} -result {1 1}
+test measure-2.5 {a peaked response is measured from its 1 MHz reading, not its peak} -body {
+    set figures [known_bandwidths]
+    list [near [dict get $figures peaked_mhz] $known_peaked_mhz $tolerance] \
+        [expr {abs([dict get $figures peaked_mid_db]) < 0.01}]
+} -result {ok 1}
 
-test measure-2.14 {the crossing is interpolated on log frequency} -body {
-    # Half power lies 3.0103/6 of the way from 10 to 100 MHz on log f.
-    set bandwidth [measure::bandwidth {1e6 1e7 1e8} {0 0 -6} db]
-    expr {[relative_error $bandwidth [expr {10.0 ** (7.0 + 10.0 * log10(2.0) / 6.0)}]] < 1e-9}
-} -result 1
+test measure-2.6 {a sweep with no -3 dB point stops the run} -body {
+    lassign [run_case bandwidth_flat] status log
+    set text [read_text $log]
+    list $status [string match "*Error: the measure f3db failed, no -3 dB point*" $text] \
+        [catch {measure::log_figures $log flat_mhz} message] $message
+} -match glob -result {1 1 1 {figure 'flat_mhz' is missing from *}}
+
+test measure-2.7 {a sweep that starts above 1 MHz stops the run} -body {
+    lassign [run_case bandwidth_late] status log
+    set text [read_text $log]
+    list $status [string match "*Error: the measure zt_mid failed, no 1 MHz reading*" $text] \
+        [catch {measure::log_figures $log late_mhz} message] $message
+} -match glob -result {1 1 1 {figure 'late_mhz' is missing from *}}
 
 # ----------------------------------------------------------------------
 # Code picks
@@ -233,101 +220,75 @@ test measure-2.14 {the crossing is interpolated on log frequency} -body {
 set rising  {51.8 59.2 66.6 74.0 81.4 88.8 96.2 103.6}
 set falling [lreverse $rising]
 
-test measure-3.1 {magnitude pick, rising readings, target nearer the upper code} -body {
-    measure::magnitude_code $rising 78.125
-} -result 4
-
-test measure-3.2 {magnitude pick, rising readings, target nearer the lower code} -body {
-    measure::magnitude_code $rising 77.0
-} -result 3
-
-test measure-3.3 {magnitude pick, falling readings, target nearer the upper code} -body {
-    measure::magnitude_code $falling 78.125
-} -result 3
-
-test measure-3.4 {magnitude pick, falling readings, target nearer the lower code} -body {
-    measure::magnitude_code $falling 77.0
-} -result 4
-
-test measure-3.5 {magnitude pick with unequal steps} -body {
-    list [measure::magnitude_code {40 52 61 69 76.9 83 95 101} 78.125] \
-        [measure::magnitude_code {101 95 83 79.1 76.9 69 61 52} 78.125]
-} -result {4 3}
-
-test measure-3.6 {magnitude pick, target beyond either end} -body {
-    list [measure::magnitude_code $rising 20] [measure::magnitude_code $rising 200] \
-        [measure::magnitude_code $falling 20] [measure::magnitude_code $falling 200]
-} -result {0 7 7 0}
-
-test measure-3.7 {magnitude pick, an exact tie goes to the lower code} -body {
-    list [measure::magnitude_code {50 60 70 80 90 100 110 120} 75] \
-        [measure::magnitude_code {120 110 100 90 80 70 60 50} 75]
-} -result {2 4}
-
-test measure-3.8 {magnitude pick needs eight numeric readings} -body {
-    list [catch {measure::magnitude_code {70 80 90} 78.125}] \
-        [catch {measure::magnitude_code {51.8 59.2 66.6 nan 81.4 88.8 96.2 103.6} 78.125}]
-} -result {1 1}
-
-test measure-3.9 {slope pick, rising slopes} -body {
+test measure-3.1 {slope pick, rising slopes} -body {
     measure::slope_code {-0.30 -0.13 0.02 0.18 0.40 0.55 0.72 0.90}
 } -result 2
 
-test measure-3.10 {slope pick, falling slopes} -body {
+test measure-3.2 {slope pick, falling slopes} -body {
     measure::slope_code {0.90 0.72 0.55 0.40 0.18 0.02 -0.13 -0.30}
 } -result 5
 
-test measure-3.11 {slope pick by magnitude, not signed value} -body {
+test measure-3.3 {slope pick by magnitude, not signed value} -body {
     list [measure::slope_code {-0.62 -0.45 -0.29 -0.14 -0.05 0.04 0.22 0.34}] \
         [measure::slope_code {-0.62 -0.45 -0.29 -0.14 -0.04 0.05 0.22 0.34}]
 } -result {5 4}
 
-test measure-3.12 {table lookup picks the row of nearest R0} -body {
+test measure-3.4 {table lookup picks the row of nearest R0} -body {
     set rows {{71.52 5} {78.04 4} {84.91 3}}
     list [measure::table_code $rows 74.0] [measure::table_code $rows 75.0] \
         [measure::table_code $rows 82.0] [measure::table_code $rows 60.0] \
         [measure::table_code $rows 99.0] [measure::table_code [lreverse $rows] 74.0]
 } -result {5 4 3 5 3 5}
 
-test measure-3.13 {table lookup, an exact tie goes to the lower R0} -body {
+test measure-3.5 {table lookup, an exact tie goes to the lower R0} -body {
     measure::table_code {{70.0 5} {80.0 4}} 75.0
 } -result 5
 
 # The rising readings end at 103.6 uA and start at 51.8 uA, in steps of
 # 7.4 uA, so a target is reached from 48.1 to 107.3 uA.
-test measure-3.14 {reach, a target inside the readings gets the nearest code, either order} -body {
+test measure-3.6 {reach, a target inside the readings gets the nearest code, either order} -body {
     list [measure::magnitude_reach $rising 78.125] [measure::magnitude_reach $falling 78.125] \
         [measure::magnitude_reach $rising 103.0] [measure::magnitude_reach $falling 52.0]
 } -result {4 3 7 7}
 
-test measure-3.15 {reach, a target within half a step beyond either end gets the end code} -body {
+test measure-3.7 {reach, a target within half a step beyond either end gets the end code} -body {
     list [measure::magnitude_reach $rising 107.2] [measure::magnitude_reach $rising 48.2] \
         [measure::magnitude_reach $falling 107.2] [measure::magnitude_reach $falling 48.2]
 } -result {7 0 0 7}
 
-test measure-3.16 {reach, a target more than half a step above the top fails, either order} -body {
+test measure-3.8 {reach, a target more than half a step above the top fails, either order} -body {
     list [catch {measure::magnitude_reach $rising 107.4} rising_message] $rising_message \
         [catch {measure::magnitude_reach $falling 107.4} falling_message] $falling_message
 } -result {1 {no magnitude code brings the reading within half a step of 107.400 uA,\
     the readings run from 51.800 to 103.600 uA} 1 {no magnitude code brings the reading\
     within half a step of 107.400 uA, the readings run from 51.800 to 103.600 uA}}
 
-test measure-3.17 {reach, a target more than half a step below the bottom fails, either order} -body {
+test measure-3.9 {reach, a target more than half a step below the bottom fails, either order} -body {
     list [catch {measure::magnitude_reach $rising 48.0}] [catch {measure::magnitude_reach $falling 48.0}]
 } -result {1 1}
 
-test measure-3.18 {reach, end steps are taken from the readings, not from a fixed ratio} -body {
+test measure-3.10 {reach, end steps are taken from the readings, not from a fixed ratio} -body {
     set uneven {60 62 70 78 86 94 102 130}
     list [measure::magnitude_reach $uneven 143.0] [catch {measure::magnitude_reach $uneven 145.0}] \
         [measure::magnitude_reach [lreverse $uneven] 59.2] \
         [catch {measure::magnitude_reach [lreverse $uneven] 58.9}]
 } -result {7 1 7 1}
 
-test measure-3.19 {reach needs eight numeric readings and a numeric target} -body {
+test measure-3.11 {reach needs eight numeric readings and a numeric target} -body {
     list [catch {measure::magnitude_reach {70 80 90} 78.125}] \
         [catch {measure::magnitude_reach {51.8 59.2 66.6 1e 81.4 88.8 96.2 103.6} 78.125}] \
         [catch {measure::magnitude_reach $rising {}}]
 } -result {1 1 1}
+
+test measure-3.12 {reach with unequal steps picks the nearest code, either order} -body {
+    list [measure::magnitude_reach {40 52 61 69 76.9 83 95 101} 78.125] \
+        [measure::magnitude_reach {101 95 83 79.1 76.9 69 61 52} 78.125]
+} -result {4 3}
+
+test measure-3.13 {reach, an exact tie goes to the lower code, either order} -body {
+    list [measure::magnitude_reach {50 60 70 80 90 100 110 120} 75] \
+        [measure::magnitude_reach {120 110 100 90 80 70 60 50} 75]
+} -result {2 4}
 
 # ----------------------------------------------------------------------
 # Generator rule

@@ -60,19 +60,16 @@ echo "gm1_ms = $&gm1"
 echo "vdsat_m2 = $&@m.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 echo "vdsat_m7 = $&@m.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 ac dec 40 1meg 3g
-let zt = abs(v(outp) - v(outn))
-let zt_db = db(zt)
-meas ac zt0 find zt_db at=1meg
-let lim = zt0 - 3
-meas ac bw when zt_db=lim fall=1
+let zt = db(v(outp) - v(outn))
+.include benches/bandwidth.inc
 let ph = 180/pi*cph(v(outp)-v(outn))
 meas ac ph0 find ph at=1meg
-echo "zt_dbohm = $&zt0"
-let bwm = bw/1e6
+echo "zt_dbohm = $&zt_mid"
+let bwm = f3db/1e6
 echo "bw_mhz = $&bwm"
 echo "phase_1meg = $&ph0"
-meas ac pk max zt_db
-let pkd = pk - zt0
+meas ac pk max zt
+let pkd = pk - zt_mid
 echo "peak_db = $&pkd"
 .endc
 .end

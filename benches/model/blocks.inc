@@ -56,19 +56,7 @@ wrdata model_ac.txt h_d1 h_g2 h_out
 
 * whole circuit, as the ac bench measures it
 let zt = db(h_out)
-let zt_mid = -1e99
-meas ac zt_mid find zt at=1meg
-if zt_mid < -1e98
-  echo "Error: the measure zt_mid failed"
-  quit 1
-end
-let zt_edge = zt_mid - 3
-let f3db = -1
-meas ac f3db when zt=zt_edge fall=1
-if f3db le 0
-  echo "Error: the measure f3db failed, no -3 dB point in the sweep"
-  quit 1
-end
+.include ../bandwidth.inc
 let bw = f3db/1e6
 echo "circuit_zt_dbohm = $&zt_mid"
 echo "circuit_bw_mhz = $&bw"
