@@ -7,18 +7,21 @@
 module bunta
     import section::*;
 #(
-    parameter real    ZT1_OHM = 6.1e3,
-    parameter real    F1_HZ   = 2.0e8,
-    parameter real    Q1      = 0.62,
-    parameter real    AF      = 0.82,
-    parameter real    A2      = 1.5,
-    parameter real    F2_HZ   = 6.0e8,
-    parameter real    VCLIP_V = 0.85,
-    parameter real    VOCM_V  = 0.45,
-    parameter real    IN_A    = 3.5e-12,
-    parameter real    EN_V    = 1.2e-9,
-    parameter real    CIN_F   = 1.0e-12,
-    parameter real    EO2_V   = 2.0e-8,
+    // fitted by the model bench, zero until set
+    parameter real    ZT1_OHM = 0.0,
+    parameter real    F1_HZ   = 0.0,
+    parameter real    Q1      = 0.0,
+    parameter real    AF      = 0.0,
+    parameter real    A2      = 0.0,
+    parameter real    F2_HZ   = 0.0,
+    parameter real    VCLIP_V = 0.0,
+    parameter real    VOCM_V  = 0.0,
+    parameter real    IN_A    = 0.0,
+    parameter real    EN_V    = 0.0,
+    parameter real    CIN_F   = 0.0,
+    parameter real    EO2_V   = 0.0,
+
+    // simulation
     parameter real    STEP_PS = 10.0,
     parameter integer NOISE   = 1,
     parameter integer SEED    = 1
@@ -57,9 +60,29 @@ module bunta
     real g2, drive, vout;
     integer seed;
 
+    // A testbench that forgets the parameter file would otherwise run a
+    // made-up amplifier, so every fitted parameter must be set and
+    // positive, and the run stops on the first that is not.
+    task automatic require(input string name, input real value);
+        if (!(value > 0.0))
+            $fatal(1, "bunta: %s is %g; give every fitted parameter, from the bunta_params.svh of the model bench",
+                   name, value);
+    endtask
+
     initial begin
-        if (STEP_PS <= 0.0 || F1_HZ <= 0.0 || Q1 <= 0.0 || F2_HZ <= 0.0 || VCLIP_V <= 0.0)
-            $fatal(1, "bunta: STEP_PS, F1_HZ, Q1, F2_HZ and VCLIP_V must be positive");
+        require("ZT1_OHM", ZT1_OHM);
+        require("F1_HZ",   F1_HZ);
+        require("Q1",      Q1);
+        require("AF",      AF);
+        require("A2",      A2);
+        require("F2_HZ",   F2_HZ);
+        require("VCLIP_V", VCLIP_V);
+        require("VOCM_V",  VOCM_V);
+        require("IN_A",    IN_A);
+        require("EN_V",    EN_V);
+        require("CIN_F",   CIN_F);
+        require("EO2_V",   EO2_V);
+        require("STEP_PS", STEP_PS);
 
         hold_step(W1, Q1, DT, stage1_p11, stage1_p12, stage1_p21, stage1_p22,
                   stage1_g1, stage1_g2);

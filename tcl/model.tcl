@@ -27,11 +27,18 @@ namespace eval model {
     variable band_low_hz    1.0e4
     variable band_high_hz   1.0e10
 
+    # bandwidth of the model
+    variable midband_hz     1.0e6
+    variable edge_stop_hz   1.0e10
+
     # Icarus runs
     variable step_ps        10.0
     variable impulse_amps   1.0e-6
     variable noise_steps    1000000
     variable noise_seed     7
+
+    # eye against the transistors, the prbs bench's records
+    variable eye_peaks_ua   {2 8}
 
     variable cells {bunta_core bunta_follower bunta_cmfb bunta_bias bunta_tail}
 }
@@ -443,8 +450,9 @@ proc model::clip_level {rows} {
 # ----------------------------------------------------------------------
 
 # Returns the model's parameters and the transistors' own figures from
-# the tables of the blocks deck in folder.
-proc model::build {folder} {
+# the tables of the blocks deck in folder. The output level is the one
+# that the deck's operating point measured.
+proc model::build {folder output_level} {
     variable band_low_hz
     variable band_high_hz
     variable receiver_hz
@@ -491,6 +499,10 @@ proc model::build {folder} {
     set stage2_own [stage2_noise $noise_f $output_density $g2_density $stage2_gain]
 
     set clip [clip_level [read_table [file join $folder model_clip.txt] 2]]
+    set output_level [measure::number $output_level "the output level"]
+    if {!($output_level > 0.0)} {
+        error "the output level of $output_level V is not a level the model can hold"
+    }
 
     # Cin is the photodiode's 1 pF, so en also carries the pair's share
     # of the input capacitance.
@@ -504,7 +516,7 @@ proc model::build {folder} {
         A2      [dict get $stage2 gain] \
         F2_HZ   [dict get $stage2 pole_hz] \
         VCLIP_V $clip \
-        VOCM_V  0.45 \
+        VOCM_V  $output_level \
         IN_A    [dict get $input_noise white] \
         EN_V    [expr {[dict get $input_noise slope] / (2.0 * $pi * $cin)}] \
         CIN_F   $cin \
@@ -582,32 +594,52 @@ proc model::impulse_transfer {samples step_s amplitude frequency} {
     return [expr {hypot($re, $im) / $amplitude}]
 }
 
-# -3 dB point by bisection on a log scale between two frequencies that
-# bracket it. The edge is 3.00 dB down, as the ac bench and the blocks
-# deck take the transistors' bandwidth.
-proc model::impulse_bandwidth {samples step_s amplitude} {
-    set midband [impulse_transfer $samples $step_s $amplitude 0.0]
-    if {$midband <= 0.0} {
-        error "the model's impulse response sums to $midband"
+# The model's bandwidth is taken as benches/bandwidth.inc takes the
+# transistors': 3 dB below the reading at 1 MHz, at the first falling
+# crossing. The crossing is found on the ac benches' grid of 40 points a
+# decade and then bisected on a log scale. magnitude is a command prefix
+# that returns |H| at a frequency.
+proc model::edge_frequency {magnitude} {
+    variable midband_hz
+    variable edge_stop_hz
+    set reference [{*}$magnitude $midband_hz]
+    if {!($reference > 0.0)} {
+        error "the response reads $reference at 1 MHz"
     }
-    set edge [expr {$midband * 10.0 ** (-3.0 / 20.0)}]
-    set low 1e6
-    set high 5e9
-    if {[impulse_transfer $samples $step_s $amplitude $low] < $edge} {
-        error "the model is already 3 dB down at 1 MHz"
-    }
-    if {[impulse_transfer $samples $step_s $amplitude $high] > $edge} {
-        error "the model is not 3 dB down at 5 GHz"
-    }
-    for {set i 0} {$i < 40} {incr i} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[impulse_transfer $samples $step_s $amplitude $middle] > $edge} {
-            set low $middle
-        } else {
-            set high $middle
+    set edge [expr {$reference * 10.0 ** (-3.0 / 20.0)}]
+
+    set points [expr {int(round(40.0 * log10($edge_stop_hz / $midband_hz)))}]
+    set low $midband_hz
+    for {set i 1} {$i <= $points} {incr i} {
+        set high [expr {$midband_hz * 10.0 ** ($i / 40.0)}]
+        if {[{*}$magnitude $high] < $edge} {
+            for {set k 0} {$k < 40} {incr k} {
+                set middle [expr {sqrt($low * $high)}]
+                if {[{*}$magnitude $middle] < $edge} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            return [list $reference [expr {sqrt($low * $high)}]]
         }
+        set low $high
     }
-    return [list $midband [expr {sqrt($low * $high)}]]
+    error [format "the response never falls 3 dB below its 1 MHz reading up to %.4g Hz" $edge_stop_hz]
+}
+
+# The tail of the impulse response, once below 1e-12 of its peak, is cut
+# off to save time. It moves the transfer by far less than that.
+proc model::impulse_bandwidth {samples step_s amplitude} {
+    set peak 0.0
+    foreach y $samples {
+        set peak [expr {max($peak, abs($y))}]
+    }
+    set last [expr {[llength $samples] - 1}]
+    while {$last > 0 && abs([lindex $samples $last]) < 1e-12 * $peak} {
+        incr last -1
+    }
+    return [edge_frequency [list model::impulse_transfer [lrange $samples 0 $last] $step_s $amplitude]]
 }
 
 # The model's input noise to edge_hz: its sources referred to the input by
@@ -644,6 +676,227 @@ proc model::sensitivity_dbm {sigma_a} {
 }
 
 # ----------------------------------------------------------------------
+# Eye against the transistors
+# ----------------------------------------------------------------------
+
+# The pattern of the prbs bench, from the include that the transistors
+# run: the points of its piecewise-linear source, and the vectors that
+# its control block sets.
+proc model::read_pattern {path} {
+    if {![file isfile $path]} {
+        error "pattern '$path' is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set pattern [dict create]
+    set values {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {[regexp {^vprbs\s+\S+\s+\S+\s+pwl\($} $text]} {
+            set inside 1
+        } elseif {$inside && $text eq "+ )"} {
+            set inside 0
+            dict set pattern points [measure::numbers $values "'$path' line $number"]
+        } elseif {$inside} {
+            if {![regexp {^\+\s+(.*)$} $text -> fields]} {
+                error "'$path' line $number is not a point of the source: '$text'"
+            }
+            lappend values {*}$fields
+        } elseif {[regexp {^let\s+prbs_(bit_time|record_start|end_time)\s*=\s*(\S+)$} $text -> name value]} {
+            dict set pattern $name [measure::number $value "prbs_$name in '$path'"]
+        } elseif {[regexp {^compose\s+prbs_sent\s+values\s+(.*)$} $text -> bits]} {
+            dict set pattern sent $bits
+        }
+    }
+    if {$inside} {
+        error "the source in '$path' is not closed"
+    }
+
+    foreach name {points bit_time record_start end_time sent} {
+        if {![dict exists $pattern $name]} {
+            error "pattern '$path' has no [expr {$name eq "points" ? "source" : "prbs_$name"}]"
+        }
+    }
+    set points [dict get $pattern points]
+    if {[llength $points] % 2 != 0 || [llength $points] < 4} {
+        error "the source in '$path' holds [llength $points] numbers, not pairs of time and level"
+    }
+    set previous -1.0
+    foreach {time level} $points {
+        if {$time <= $previous} {
+            error "the source in '$path' does not rise in time at $time s"
+        }
+        set previous $time
+    }
+    set sent [dict get $pattern sent]
+    if {[llength $sent] != 127 || [lsort -unique $sent] ne {0 1}} {
+        error "prbs_sent in '$path' is not 127 bits of 0 and 1"
+    }
+    dict with pattern {
+        if {!($bit_time > 0.0) || $record_start + 127 * $bit_time > $end_time} {
+            error "the record in '$path' does not fit its end time"
+        }
+    }
+    return $pattern
+}
+
+proc model::write_stimulus {pattern path} {
+    set lines {}
+    foreach {time level} [dict get $pattern points] {
+        lappend lines [format "%.9e %.9e" $time $level]
+    }
+    measure::write_file $path "[join $lines \n]\n"
+}
+
+# A record as two lists, time and differential output, from rows of two
+# numbers whose time rises.
+proc model::waveform {rows what} {
+    set times {}
+    set values {}
+    set previous ""
+    foreach row $rows {
+        lassign $row time value
+        if {$previous ne "" && $time <= $previous} {
+            error "$what does not rise in time at $time s"
+        }
+        set previous $time
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < 2} {
+        error "$what holds [llength $times] points"
+    }
+    return [list $times $values]
+}
+
+# Linear interpolation at a rising list of instants, in one pass.
+proc model::samples_at {times values instants} {
+    set result {}
+    set i 1
+    set last [expr {[llength $times] - 1}]
+    foreach instant $instants {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error [format "the record runs from %.4g to %.4g s and has no sample at %.4g s" \
+                [lindex $times 0] [lindex $times end] $instant]
+        }
+        while {$i < $last && [lindex $times $i] < $instant} {
+            incr i
+        }
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        lappend result [expr {$v0 + ($v1 - $v0) * ($instant - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# The eye at the bit centres, decided as the prbs bench decides: against
+# the time average over the period, at the centre of each bit moved by
+# the delay at which the output first rises through that average within
+# two bits of the record's first rising edge. The eye is the lowest one
+# less the highest zero, so it holds the intersymbol interference.
+proc model::bit_centre_eye {times values pattern} {
+    dict with pattern {}
+    set start $record_start
+    set stop  [expr {$start + 127 * $bit_time}]
+
+    # time average over the period
+    set area 0.0
+    set span 0.0
+    set last_t ""
+    foreach t $times v $values {
+        if {$last_t ne "" && ($t + $last_t) / 2.0 > $start && ($t + $last_t) / 2.0 < $stop} {
+            set area [expr {$area + ($v + $last_v) * ($t - $last_t) / 2.0}]
+            set span [expr {$span + $t - $last_t}]
+        }
+        set last_t $t
+        set last_v $v
+    }
+    if {$span < 0.99 * ($stop - $start)} {
+        error [format "the record covers %.4g s of the %.4g s period" $span [expr {$stop - $start}]]
+    }
+    set mean [expr {$area / $span}]
+
+    # delay behind the first rising edge
+    set edge_bit 1
+    while {!([lindex $sent $edge_bit] == 1 && [lindex $sent [expr {$edge_bit - 1}]] == 0)} {
+        incr edge_bit
+    }
+    set edge [expr {$start + $edge_bit * $bit_time}]
+    if {[samples_at $times $values [list $edge]] >= $mean} {
+        error "the output is not below its mean at the first rising edge, so it is inverted or dead"
+    }
+    set crossing ""
+    set last_t ""
+    foreach t $times v $values {
+        if {$t > $edge + 2.0 * $bit_time} {
+            break
+        }
+        if {$last_t ne "" && $t > $edge && $v > $mean && $last_v <= $mean} {
+            set crossing [expr {$last_t + ($mean - $last_v) * ($t - $last_t) / ($v - $last_v)}]
+            break
+        }
+        set last_t $t
+        set last_v $v
+    }
+    if {$crossing eq ""} {
+        error "the output does not rise through its mean within two bits of the first rising edge"
+    }
+    set delay [expr {$crossing - $edge}]
+
+    # decisions at the bit centres
+    set instants {}
+    for {set k 0} {$k < 127} {incr k} {
+        lappend instants [expr {$start + ($k + 0.5) * $bit_time + $delay}]
+    }
+    set lowest_one   1e99
+    set highest_zero -1e99
+    set errors 0
+    foreach sample [samples_at $times $values $instants] bit $sent {
+        if {($sample > $mean) != $bit} {
+            incr errors
+        }
+        if {$bit} {
+            set lowest_one [expr {min($lowest_one, $sample)}]
+        } else {
+            set highest_zero [expr {max($highest_zero, $sample)}]
+        }
+    }
+    set first [lindex [samples_at $times $values [lrange $instants 0 0]] 0]
+    if {($first > $mean) != [lindex $sent 0]} {
+        error "the first decided bit is not the one sent"
+    }
+    return [dict create eye_v [expr {$lowest_one - $highest_zero}] delay_s $delay \
+                mean_v $mean errors $errors]
+}
+
+# Largest error of the model's eye against the transistors', over the
+# records, each given as a pair of the model's eye and theirs.
+proc model::eye_error {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no eyes to compare"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "'$pair' is not a pair of the model's eye and the transistors'"
+        }
+        lassign [measure::numbers $pair "eye"] model circuit
+        if {!($circuit > 0.0)} {
+            error "the transistors' eye is closed ($circuit V)"
+        }
+        set worst [expr {max($worst, 100.0 * abs($model / $circuit - 1.0))}]
+    }
+    return $worst
+}
+
+# ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
 
@@ -663,13 +916,40 @@ proc model::run_logged {log args} {
     return $text
 }
 
+# ngspice is run in the deck's folder with signoff's own start-up lines.
+# It can exit 0 after an error, and an operating point that fails turns
+# silently into a transient one, which leaves a plot just as a good one
+# does. So the log is searched as the trim tester searches it, and the
+# fall-back is refused wherever an analysis runs its operating point.
+proc model::ngspice {deck} {
+    set folder [file dirname $deck]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+
+    set log [file rootname $deck].log
+    set old [pwd]
+    cd $folder
+    try {
+        set text [run_logged $log ngspice -b $deck]
+    } finally {
+        cd $old
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|transient op started|simulation\(s\) aborted|timestep too small|operating point failed} $line]} {
+            error "ngspice reported '[string trim $line]' on $deck, see $log"
+        }
+    }
+    return $text
+}
+
 proc model::blocks_deck {folder header netlist} {
     variable root
     set lines [list \
         "* BUNTA blocks for the real-number model at $::env(SIGNOFF_CORNER)" \
         ".include \"$header\"" \
         ".include \"$netlist\""]
-    foreach file {spice/bunta.spice benches/fixture.inc benches/slope_table.inc
+    foreach file {spice/bunta.spice benches/fixture.inc benches/prbs7.inc benches/slope_table.inc
                   benches/trim.inc benches/model/blocks.inc} {
         lappend lines ".include \"[file join $root $file]\""
     }
@@ -678,15 +958,10 @@ proc model::blocks_deck {folder header netlist} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-
-    # signoff's own settings for ngspice, for this folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-    close $channel
     return $path
 }
 
-proc model::icarus {folder top args} {
+proc model::compile {folder top} {
     variable root
     set sources {}
     foreach file [list model/section.sv model/bunta.sv model/reference_receiver.sv model/$top.sv] {
@@ -694,6 +969,11 @@ proc model::icarus {folder top args} {
     }
     set binary [file join $folder $top.vvp]
     run_logged [file join $folder $top.compile.log] iverilog -g2012 -I $folder -o $binary {*}$sources
+    return $binary
+}
+
+proc model::icarus {folder top args} {
+    set binary [compile $folder $top]
     return [run_logged [file join $folder $top.log] vvp -n $binary {*}$args]
 }
 
@@ -726,6 +1006,8 @@ proc model::bench {} {
     variable noise_seed
     variable noise_edge_hz
     variable band_low_hz
+    variable eye_peaks_ua
+    variable root
 
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -736,15 +1018,9 @@ proc model::bench {} {
 
     # transistors
     set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    set old [pwd]
-    cd $folder
-    try {
-        set text [run_logged [file join $folder blocks.log] ngspice -b $deck]
-    } finally {
-        cd $old
-    }
-    set whole [measure::text_figures $text {circuit_zt_dbohm circuit_bw_mhz} "the blocks deck"]
-    set built [build $folder]
+    set text [ngspice $deck]
+    set whole [measure::text_figures $text {circuit_zt_dbohm circuit_bw_mhz ocm_v} "the blocks deck"]
+    set built [build $folder [dict get $whole ocm_v]]
     set params [dict get $built params]
     set circuit [dict get $built circuit]
     write_params $params [file join $folder bunta_params.svh]
@@ -760,6 +1036,33 @@ proc model::bench {} {
     set sigma_filtered [expr {[dict get $sigmas sigma_filtered_v] / $zt_model}]
     set sigma_wide [expr {[dict get $sigmas sigma_out_v] / $zt_model}]
     set noise_model [referred_noise $params $band_low_hz $noise_edge_hz]
+
+    # eye of the model against the transistors' records
+    set pattern [read_pattern [file join $root benches prbs7.inc]]
+    set stimulus [file join $folder prbs_stimulus.txt]
+    write_stimulus $pattern $stimulus
+    set binary [compile $folder prbs_tb]
+    set pairs {}
+    set eye_figures {}
+    foreach peak $eye_peaks_ua {
+        set name "the transistors' $peak uA record"
+        lassign [waveform [read_table [file join $folder model_prbs_${peak}ua.txt] 2] $name] times values
+        set circuit_eye [bit_centre_eye $times $values $pattern]
+
+        set record [file join $folder prbs_model_${peak}ua.txt]
+        run_logged [file join $folder prbs_tb_${peak}ua.log] vvp -n $binary \
+            +stimulus=$stimulus +peak=${peak}e-6 +out=$record
+        set name "the model's $peak uA record"
+        lassign [waveform [read_table $record 2] $name] times values
+        set model_eye [bit_centre_eye $times $values $pattern]
+
+        lappend pairs [list [dict get $model_eye eye_v] [dict get $circuit_eye eye_v]]
+        lappend eye_figures \
+            eye_${peak}ua_mv           [expr {1e3 * [dict get $model_eye eye_v]}] \
+            circuit_eye_${peak}ua_mv   [expr {1e3 * [dict get $circuit_eye eye_v]}] \
+            delay_${peak}ua_ns         [expr {1e9 * [dict get $model_eye delay_s]}] \
+            circuit_delay_${peak}ua_ns [expr {1e9 * [dict get $circuit_eye delay_s]}]
+    }
 
     # figures
     set circuit_bw [expr {[dict get $whole circuit_bw_mhz] * 1e6}]
@@ -778,7 +1081,9 @@ proc model::bench {} {
         circuit_bw_mhz           [expr {$circuit_bw / 1e6}] \
         circuit_zt_dbohm         [dict get $whole circuit_zt_dbohm] \
         circuit_sigma_filtered_na [expr {$circuit_sigma * 1e9}] \
-        circuit_sigma_wideband_na [expr {[dict get $circuit sigma_wide_a] * 1e9}]]
+        circuit_sigma_wideband_na [expr {[dict get $circuit sigma_wide_a] * 1e9}] \
+        eye_error_pct            [eye_error $pairs] \
+        {*}$eye_figures]
     foreach {name value} $params {
         lappend figures [string tolower $name] $value
     }

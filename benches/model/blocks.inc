@@ -1,14 +1,18 @@
 * ----------------------------------------------------------------------
 * blocks.inc  block transfers, noise and clipping for the model
 * ----------------------------------------------------------------------
-* Follows fixture.inc, slope_table.inc and trim.inc in a deck that the
-* model builder writes. Every analysis runs on the trimmed circuit at the
-* corner, and each writes its own table into the current folder.
+* Follows fixture.inc, prbs7.inc, slope_table.inc and trim.inc in a deck
+* that the model builder writes. Every analysis runs on the trimmed
+* circuit at the corner, and each writes its own table into the current
+* folder.
 
 xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
 
 * photocurrent out of the signal input
 iph inp sub dc 0 ac 1
+
+* PRBS7 photocurrent, off until the records
+gph inp sub prbs 0 0
 
 .control
 
@@ -16,7 +20,9 @@ iph inp sub dc 0 ac 1
 * Operating point
 * ----------------------------------------------------------------------
 * A failed analysis leaves the previous plot current, so each one is
-* checked to have made a plot of its own.
+* checked to have made a plot of its own. An operating point that falls
+* back to a transient one makes a plot as well, and the model builder
+* refuses it from the log.
 
 set plot_before = $curplot
 op
@@ -102,4 +108,30 @@ if $plot_same = 0
 end
 let v_diff = v(outp) - v(outn)
 wrdata model_clip.txt v_diff
+
+* ----------------------------------------------------------------------
+* PRBS7 records
+* ----------------------------------------------------------------------
+* The prbs bench's 2 uA and 8 uA records, against which the model's eye
+* is compared. Only the outputs are saved from here on.
+
+save v(outp) v(outn)
+foreach peak 2 8
+  let peak_current = $peak*1e-6
+  set peak_value = "$&peak_current"
+  alter @gph[gain] = $peak_value
+  set plot_before = $curplot
+  tran 50p $&prbs_end_time 0 100p
+  strcmp plot_same $curplot $plot_before
+  if $plot_same = 0
+    echo "Error: the $peak uA record did not run"
+    quit 1
+  end
+  if time[length(time) - 1] < 0.999*prbs_end_time
+    echo "Error: the $peak uA record stopped early"
+    quit 1
+  end
+  let v_diff = v(outp) - v(outn)
+  wrdata model_prbs_{$peak}ua.txt v_diff
+end
 .endc
