@@ -39,7 +39,7 @@ help:
 	@echo "make pex CORNER=tt|ss|ff                             extract the core, then the post-layout benches"
 	@echo "make layout-png                                      render the drawn core into doc/layout_core.png"
 	@echo "make model CORNER=tt|ss|ff [VDD=volts] [TEMP=celsius] real-number model parameters into build/model"
-	@echo "make eye                                             PRBS7 eye record of the model, doc/eye_record.md"
+	@echo "make eye [EYE_JOBS=n]                                PRBS7 eye record of the model, doc/eye_record.md"
 	@echo "make plots                                           datasheet plots into doc/"
 	@echo "make test                                            tcltest, then signoff run on every configuration"
 
@@ -173,6 +173,7 @@ plots: layout-png eye
 IVERILOG     ?= iverilog
 VVP          ?= vvp
 MODEL_TEST   := build/model_test
+EYE_JOBS     ?= 4
 
 .PHONY: model model-test eye
 
@@ -197,4 +198,4 @@ model-test:
 	$(VVP) -n $(MODEL_TEST)/reference_receiver_tb.vvp
 
 eye: check-kit
-	$(TCLSH) tcl/eye.tcl
+	$(TCLSH) tcl/eye.tcl -jobs $(EYE_JOBS)

@@ -255,10 +255,16 @@ proc eye::source_sentence {} {
     return "This record was made on $date from commit $commit with these files changed or added: [join $files {, }]."
 }
 
+# 1e-05 as 1e-5
+proc eye::exponent {value} {
+    return [regsub {e([-+])0*([0-9])} [format %.0e $value] {e\1\2}]
+}
+
 proc eye::record {rows worst step_ps phases} {
     variable tolerance
     variable f3db_mhz
     variable steps_per_ui
+    variable bits
 
     if {$worst eq "tt"} {
         set which "at tt, which is also the corner of the worst sensitivity,"
@@ -277,8 +283,17 @@ $which each at the sensitivity level and 3 dB above it, with the parameters and 
 and the sampling point was scanned over $phases phases across two bits after the bit's start." \
         "The estimated Q is the OMA over twice the filtered input noise σ of the model bench,\
 and the measured Q is (mean1 − mean0)/(σ1 + σ0) at the best phase." \
+        "σ1 and σ0 are the deviations of all the ones and all the zeros at that phase,\
+so they hold the intersymbol interference of the model and the filter as well as the noise." \
         "Eye height and width are taken there from the lowest one and the highest zero,\
 and the bits are decided at the midpoint of the two means."] " "] ""
+
+    lappend lines [join [list \
+        "A record of $bits bits can show a bit error ratio down to about [exponent [expr {1.0 / $bits}]],\
+one error in the record." \
+        "The 1e-12 of the sensitivity lies far beyond that reach.\
+It is not counted but inferred from the measured Q, through the Gaussian tail at which Q = 7.03 gives 1e-12,\
+and it holds only as far as the spread of the samples at the decision is Gaussian."] " "] ""
 
     lappend lines [source_sentence] ""
 
