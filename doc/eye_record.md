@@ -2,9 +2,11 @@
 
 ## Eye at the sensitivity level
 
-A PRBS7 record at 150 Mb/s ran through the model and the fourth-order Bessel-Thomson reference receiver at 112.5 MHz, with seeded noise of the model bench's densities, at tt and at ff_hot, the corner of the worst sensitivity, each at the sensitivity level and 3 dB above it, with the parameters and figures of the model bench at that corner. The model stepped at 41.667 ps, 160 steps to the bit, and the sampling point was scanned over 160 phases across two bits after the bit's start. The estimated Q is the OMA over twice the filtered input noise σ of the model bench, and the measured Q is (mean1 − mean0)/(σ1 + σ0) at the best phase. Eye height and width are taken there from the lowest one and the highest zero, and the bits are decided at the midpoint of the two means.
+A PRBS7 record at 150 Mb/s ran through the model and the fourth-order Bessel-Thomson reference receiver at 112.5 MHz, with seeded noise of the model bench's densities, at tt and at ff_hot, the corner of the worst sensitivity, each at the sensitivity level and 3 dB above it, with the parameters and figures of the model bench at that corner. The model stepped at 41.667 ps, 160 steps to the bit, and the sampling point was scanned over 160 phases across two bits after the bit's start. The estimated Q is the OMA over twice the filtered input noise σ of the model bench, and the measured Q is (mean1 − mean0)/(σ1 + σ0) at the best phase. σ1 and σ0 are the deviations of all the ones and all the zeros at that phase, so they hold the intersymbol interference of the model and the filter as well as the noise. Eye height and width are taken there from the lowest one and the highest zero, and the bits are decided at the midpoint of the two means.
 
-This record was made on 2026-12-23 from the circuit and model of commit 3793938.
+A record of 100000 bits can show a bit error ratio down to about 1e-5, one error in the record. The 1e-12 of the sensitivity lies far beyond that reach. It is not counted but inferred from the measured Q, through the Gaussian tail at which Q = 7.03 gives 1e-12, and it holds only as far as the spread of the samples at the decision is Gaussian.
+
+This record was made on 2026-12-23 from the circuit and model of commit 08ec5e8.
 
 | Corner | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors | Bits | Seed |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
