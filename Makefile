@@ -25,6 +25,7 @@ else ifeq ($(CORNER),ff)
 endif
 
 SIM_BENCHES   := ac noise loop step
+BLOCK_CONFIG  := signoff/bunta_schematic.toml
 BLOCK_BENCHES := block_bias block_tail block_core block_cmfb
 
 .PHONY: help sim blocks trim slope-table test tcltest signoff check-kit check-corner
@@ -68,7 +69,7 @@ sim: check-corner draw
 
 blocks: check-corner draw
 	@set -e; for bench in $(BLOCK_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(BASE) --at vdd=$(VDD) --at temp=$(TEMP); \
+	  $(SIGNOFF) sim $(BLOCK_CONFIG) $$bench --corner $(BASE) --at vdd=$(VDD) --at temp=$(TEMP); \
 	done
 
 # ----------------------------------------------------------------------

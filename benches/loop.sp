@@ -33,11 +33,6 @@ iprobe_b 0 inn dc 0 ac 0
 vprobe_c ptail_m7 ptail dc 0 ac 0
 iprobe_c 0 ptail_m7 dc 0 ac 0
 
-* tail devices for the trim, which probes xbunta.xtail by default
-.control
-set trim_tail = xtail
-.endc
-
 .include benches/slope_table.inc
 .include benches/trim.inc
 
