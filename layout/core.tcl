@@ -18,7 +18,7 @@ set m7_width      240.0
 set m7_length     0.5
 set m7_fingers    24
 set rf_width      2.85
-set rf_length     12.7
+set rf_length     14.6
 set rd_width      5.73
 set rd_length     3.1
 set rl_width      2.85

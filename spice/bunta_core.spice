@@ -26,10 +26,10 @@ XRDb vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ matched to RDa
 * The gate ends come out as fbp and fbn, joined to inp and inn one level
 * up, so that the loop bench can break both loops at matched points.
 * Drawn 2.85 um wide because head mismatch sets CMRR in narrow poly.
-XRFa1 d1p rfa vss sky130_fd_pr__res_high_po w=2.85 l=12.7 $ 1.6 kohm segment
-XRFa2 rfa fbp vss sky130_fd_pr__res_high_po w=2.85 l=12.7 $ 1.6 kohm segment
-XRFb1 d1n rfb vss sky130_fd_pr__res_high_po w=2.85 l=12.7 $ 1.6 kohm segment
-XRFb2 rfb fbn vss sky130_fd_pr__res_high_po w=2.85 l=12.7 $ 1.6 kohm segment
+XRFa1 d1p rfa vss sky130_fd_pr__res_high_po w=2.85 l=14.6 $ 1.8 kohm segment
+XRFa2 rfa fbp vss sky130_fd_pr__res_high_po w=2.85 l=14.6 $ 1.8 kohm segment
+XRFb1 d1n rfb vss sky130_fd_pr__res_high_po w=2.85 l=14.6 $ 1.8 kohm segment
+XRFb2 rfb fbn vss sky130_fd_pr__res_high_po w=2.85 l=14.6 $ 1.8 kohm segment
 
 * ----------------------------------------------------------------------
 * Stage 2, pMOS pair with resistor loads

@@ -39,7 +39,7 @@ echo "vocm = $&v(vocm)"
 echo "vcm = $&v(xcmfb.cm)"
 echo "vts = $&v(xcmfb.ts)"
 echo "vota = $&v(xcmfb.ota)"
-let imc = @m.xcmfb.xmc.msky130_fd_pr__nfet_01v8[id]*1e6
+let imc = @m.xcmfb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 echo "imc_ua = $&imc"
 let im7 = @m.xcore.xm7.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 echo "im7_ua = $&im7"
