@@ -91,10 +91,25 @@ test: tcltest model-test signoff
 tcltest:
 	$(TCLSH) tests/all.tcl
 
+# The configurations run side by side, because each one ends on a few long
+# benches that leave most cores idle. Each log is printed whole once all
+# have finished, and any run that fails fails the target.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+SIGNOFF_LOGS    := build/signoff_logs
+
 signoff: draw
-	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  $(SIGNOFF) run $$config; \
-	done
+	@mkdir -p $(SIGNOFF_LOGS)
+	@status=0; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Layout
