@@ -11,7 +11,7 @@ Before design work started, the plan was checked by working concrete
 failing cases through it by hand calculation, at the worst corner and with
 real loads. The table keeps each finding with its fix and the run or test
 that covers it. The fixes are carried in the BUNTA architecture, sections 3
-to 7, and no requirement of the BUNTA specification was eased.
+to 12, and no requirement of the BUNTA specification was eased.
 
 1 Findings
 ==========
@@ -53,10 +53,10 @@ The findings are listed below by label.
        kept with a smaller drop across RD. Each stack is budgeted at the
        corner that hurts it with the magnitude code one step off, and a PMOS
        bleed is kept as a fallback.
-     - The ac bench prints sat_tail1_v, sat_sink_v, sat_m2_v and sat_m7_v
-       at every corner, and the project's rows headroom_tail,
-       headroom_sink, headroom_m2 and headroom_m7 hold each to at least
-       50 mV.
+     - The headroom bench of the schematic configuration prints
+       sat_tail1_v, sat_sink_v, sat_m2_v and sat_m7_v at every corner and
+       crossing, and the project's rows headroom_tail, headroom_sink,
+       headroom_m2 and headroom_m7 hold each to at least 50 mV.
    * - DR3
      - A single Tian probe in RFa, with the loop through RFb still closed,
        returns a loop gain of about 0.75 at low frequency that never crosses
@@ -94,11 +94,12 @@ The findings are listed below by label.
        against them. Vdd and the code pins are ramped over a short and a
        long time, a value that never arrives prints the simulation length,
        and the start-up device current after settling is printed.
-     - The startup bench at every corner, with the project's row
-       startup_device holding each start-up device under 1 % of its cell's
-       current. The planted dead start-up device is a patch in
-       tests/faults/, run by signoff as a [[fault]] entry against the
-       startup row.
+     - The startup bench at every corner, judged through labelled nets
+       only, and the startup_devices bench of the schematic configuration,
+       whose row startup_device holds each start-up device under 1 % of
+       its cell's current. The planted dead start-up device
+       (tests/faults/dead_startup.patch) is a [[fault]] entry of
+       signoff/bunta.toml against the startup row.
    * - DR6
      - With the signed slope mix, Icgm and Ivgs differ by up to 15 % at
        27 C on poly-corner dies. The slope code applied after the magnitude
@@ -127,8 +128,10 @@ The findings are listed below by label.
      - moderate
      - The stage-2 device driven from the follower of d1p now drives outn,
        so light on inp raises outp.
-     - The prbs bench checks that the first decided bit is the one sent.
-       The same check in the model waits for the model.
+     - The prbs bench checks that the first decided bit is the one sent,
+       under rows function_typical and function. The model bench decides
+       the model's PRBS7 records the same way for row model_eye_agreement,
+       and tests/model.test shows that an inverted record fails.
    * - DR9
      - The planned layout fault, unbalanced input wires, needs 120 to
        150 fF of imbalance to pull cmrr below 30 dB. Because cmrr was judged
@@ -148,8 +151,10 @@ The findings are listed below by label.
      - Sensitivity is reported on a separate line from the whole-band
        noise, with the stage-2 pole as the noise limit. If the stretch row
        misses, it is printed as unmet with its best figure.
-     - Not covered yet. The model bench and ``make eye`` wait for the
-       model.
+     - The model bench prints the sensitivity through the reference
+       receiver and the whole-band bound beside it, under the stretch row
+       sensitivity, and ``make eye`` records the eye at the sensitivity
+       level in doc/eye_record.md.
    * - OCM1
      - The output common mode was promised at 0.45 V ± 10 % but no bench
        checked it. A VOCM from a vdd divider at vdd/4 tracks supply
@@ -161,8 +166,10 @@ The findings are listed below by label.
        each bias cell current, so its rising and falling parts cancel and
        it does not follow vdd. The startup bench prints the output common
        mode against 0.45 V, and the project's configuration holds it to
-       0.45 V ± 10 % at every corner as row ocm (startup.ocm_error_pct).
-     - The startup bench, row ocm of the project's configuration.
+       0.45 V ± 10 % at every corner. VOCM was later moved into a bandgap
+       (DR12).
+     - Rows ocm and ocm_mismatch (ac.ocm_error_pct), and the startup
+       bench, which judges VOCM and the output common mode.
 
 2 Second round
 ==============
@@ -210,7 +217,7 @@ those runs. The findings are listed below by label.
        47.6 to 156 µA. The tester and the in-deck trim refuse by name a die
        that no code brings within half a step.
      - Rows tail_current and tail_current_mismatch. tcltest cases
-       measure-3.14 to 3.19, trim-3.4 to 3.9 and trim-4.5 to 4.10.
+       measure-3.6 to 3.13, trim-3.4 to 3.9, trim-4.5 to 4.7 and trim-6.2.
    * - DR14
      - Tail over replica reading ran 31.6 to 33.6 over the codes, from
        unequal fingers, a replica drain at 0.9 V against 0.6 V on tail1,
@@ -257,15 +264,20 @@ those runs. The findings are listed below by label.
        fault moves the model and the transistors together.
      - serious
      - Rows on the model's own figures, and a model fault aimed at one.
-     - Not covered yet. The model is not built, and it stands in
-       signoff/pending.
+     - Rows model_own_bandwidth, model_own_transimpedance and
+       model_own_noise at every corner. The planted fault long_feedback of
+       signoff/bunta.toml doubles the feedback segments in the layout and
+       the schematic and is caught by model_own_bandwidth.
    * - DR20
      - Noise to 100 MHz leaves out most of the output noise that a decision
        circuit sees.
      - serious
      - Sensitivity through the reference receiver filter, with the
        whole-band figure beside it.
-     - Not covered yet. The model and the eye record are not built.
+     - The model bench's σ after the fourth-order Bessel-Thomson reference
+       receiver, held against the transistors' by row
+       model_noise_agreement, the stretch row sensitivity, and the eye
+       record of ``make eye``.
    * - DR21
      - With VOCM held at 0.45 V, the M2 margin at ff, high poly, 1.62 V,
        125 C falls to about zero.
@@ -347,16 +359,199 @@ found are listed below with their fixes.
 4 Runs
 ======
 
-The benches ac, tempco, noise, loop, startup, cmrr, supply, prbs, bias_loop
-and the tail block bench feed the rows of signoff/bunta.toml, which
-simulates the extracted core, and of signoff/bunta_schematic.toml, which
-also runs the headroom bench and the twelve crossings. signoff/bunta_core.toml
-runs DRC, LVS, extraction and the bandwidth row on the drawn core alone.
-The Tcl measurement and trim code is covered by the tcltest files
-tests/measure.test, tests/slope_table.test, tests/trim.test and
-tests/loop.test, with their inputs in tests/cases. tests/loop.test runs the
-Tian probe code of the loop bench (benches/tian.inc) around the known-answer
-circuit of DR3.
+CI runs ``.ci/run``, which calls ``make test``. It runs the following.
 
-The model, its fault and ``make eye`` are not built yet, so DR10, DR19 and
-DR20 are not covered by any run, and DR8 is covered by the prbs bench only.
+- The tcltest files tests/capacitance.test, tests/loop.test,
+  tests/measure.test, tests/model.test, tests/slope_table.test and
+  tests/trim.test, 158 cases, with their inputs in tests/cases. They run
+  the decks' −3 dB include and the symmetry bench's capacitance measure
+  in ngspice on known circuits, the Tian probe code of the loop bench
+  around the known-answer circuit of DR3, the in-deck trim on a stand-in
+  die, the model builder and its eye comparison, and the Tcl tester.
+- ``make model-test``, the model's self-checking testbench and the
+  reference receiver's testbench in Icarus Verilog on a hand-written
+  parameter set.
+- ``signoff run`` of signoff/bunta.toml, which simulates the extracted
+  core with the other cells from their schematics. It runs the benches
+  ac, tempco, noise, loop, startup, cmrr, supply, prbs, bias_loop and
+  model at the five locked corners and 30 mismatch samples at tt, and the
+  planted faults dead_startup, unmirrored_inn and long_feedback.
+- ``signoff run`` of signoff/bunta_schematic.toml, which runs the same
+  benches on the schematic and adds headroom, tail_trim, startup_devices
+  and block_tail, at the five locked corners and twelve crossings.
+- ``signoff run`` of signoff/bunta_core.toml, which runs DRC in KLayout
+  and Magic, LVS, extraction, the ac and symmetry benches on the drawn
+  core, and the planted fault inn_dummies_on_strap.
+
+The three configurations run side by side. ``make slope-table``,
+``make eye``, ``make plots``, the resistance extraction of the core and
+the runs of the layout faults' copies through DRC and LVS are longer or
+one-off runs outside CI, and the design notes and the datasheet record
+their results.
+
+5 Third round
+=============
+
+The design as landed with every locked row met was read once more, netlist
+by netlist, against the drawn core and its extraction, and against the
+model, the eye record and the Tcl code. The plan for drawing the rest of
+the macro was read in the same pass. The findings are listed below by
+label, with the fix made and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - Each drain-load head and drain strap of the core had one via1 and
+       one via2 cut, while a drain branch carries 1.86 mA at ff_hot after
+       trim, 6.4 times the technology LEF's 0.29 mA a via1 cut at 90 C.
+       The plan's currents were 27 C values.
+     - serious
+     - Every current path of the core is sized to a third of the LEF
+       limit for its worst trimmed current at 125 C, scaled to the top of
+       the tail allowance, with via arrays at every change of layer.
+       layout/core.tcl checks each path's cuts and widths as it draws and
+       stops on a shortfall.
+     - ``make draw``, and the current table of the design notes. The RC
+       extraction at ss_hot, run outside CI, gives the wires' effect on
+       bandwidth and transimpedance.
+   * - DR23
+     - All core ports lay 10 µm inside the cell, and fbp sat on the far
+       side from inp. Drawing the fbp-inp links inside the core would short
+       two LVS ports and break the loop bench.
+     - serious
+     - Every port is on the cell's edge, signals on metal4 over the supply
+       ring. fbp and fbn leave beside inp and inn as mirror images, and
+       the links are left to the top level.
+     - DRC and LVS of signoff/bunta_core.toml. The links are drawn and
+       extracted with the top level, which is not built yet.
+   * - DR24
+     - The planted layout fault adds about 300 fF to inn and fbn, and
+       cmrr trips only above about 150 fF, so a real slip of tens of fF
+       passed every row.
+     - moderate
+     - The symmetry bench takes the capacitance of each side of inp/inn,
+       fbp/fbn, d1p/d1n, g2p/g2n and outp/outn on the extracted core, and
+       row wiring_symmetry holds the largest difference to 3 fF. A second
+       layout fault ties the two dummies at the inn end of the input pair
+       to the inn strap.
+     - Row wiring_symmetry and [[fault]] inn_dummies_on_strap of
+       signoff/bunta_core.toml. tests/capacitance.test runs the measure on
+       known capacitors.
+   * - DR25
+     - The stage-2 n-well edge lay 0.18 µm from M2a's outer unit on one
+       side and 2.18 µm on the other, with no dummies.
+     - moderate
+     - Stage 2 has a dummy at each end, tied to s2, and its n-well edge is
+       at least 2 µm from the nearest device on every side. The output
+       loads return to the supply ring.
+     - DRC and LVS of signoff/bunta_core.toml. The well-proximity shift is
+       not extracted, so no row measures it.
+   * - DR26
+     - XRCGM (2 µm) and XRVGS (1 µm) had widths at which the kit draws no
+       res_high_po.
+     - serious
+     - XRCGM is 2.85 µm wide and XRVGS two 1.41 µm segments, each sized
+       for the same resistance with its heads. The slope table was made
+       again on the new cells.
+     - ``make slope-table``, rows bandwidth_ratio and
+       bandwidth_ratio_crossings, pm_bias_vgs, cgm_loop_gain and
+       pm_bias_ref. LVS of the bias cell comes with its drawing.
+   * - DR27
+     - The dummy photodiode was an exact copy of the signal one, so cmrr
+       saw the amplifier alone.
+     - moderate
+     - The cmrr bench also runs with the dummy photodiode 1 % above and
+       1 % below the signal one, over the same 30 samples.
+     - Rows cmrr_dummy_high and cmrr_dummy_low.
+   * - DR28
+     - The bandgap amplifier's tail, the CMFB pair's mirror side, M2b
+       under signal and offset and the replica cascode had margins of 21 to
+       97 mV with no row, and ibtest's state in operation was never
+       simulated.
+     - minor
+     - Rows for each. The bandgap tail and the CMFB mirror load were
+       widened. ibtest is tied to vss in operation, and every bench runs
+       that way while the trim alone holds it at 0.9 V.
+     - Rows headroom_bandgap_tail, headroom_cmfb_pair_mirror,
+       headroom_m2_signal and headroom_replica_cascode of the schematic
+       configuration, and tcltest trim-6.1.
+   * - DR29
+     - The model was fitted to one AC sweep and compared with that
+       sweep's own 3 dB point, so nothing compared it with the transistors
+       in time.
+     - serious
+     - The model bench runs the prbs bench's 2 µA and 8 µA PRBS7 records
+       through the model and through a transient of the trimmed
+       transistors and compares the bit-centre eyes.
+     - Row model_eye_agreement, and tcltest model-8.1 to 8.13.
+   * - DR30
+     - The single-pole test exercised a Tcl bandwidth procedure that
+       nothing called, while the decks' own measure had no test, and the
+       project had two −3 dB definitions.
+     - serious
+     - One include, benches/bandwidth.inc, takes every −3 dB point. The
+       Tcl procedure and its tests are removed.
+     - tcltest measure-2.1 to 2.7, which run the include in ngspice on
+       known responses.
+   * - DR31
+     - The model's parameters defaulted to a plausible hand-written TIA
+       that passed every model row.
+     - moderate
+     - The fitted parameters have no defaults and stop the run with
+       $fatal when unset. The output level is the measured one.
+     - tcltest model-6.1 to 6.3 and model-4.8.
+   * - DR32
+     - This record said that the model was not built and left DR8, DR10,
+       DR19 and DR20 without the runs that cover them.
+     - moderate
+     - The record is brought up to date, with this round added.
+     - This table and section 4.
+   * - DR33
+     - Once the tail or bias cell is drawn, extraction renames its devices
+       and unlabelled nets, and the trim, the start-up bench and the block
+       benches read devices by name. A nodeset on a missing net is dropped
+       with a warning.
+     - serious
+     - The trim and the model bench read only i(vibtest) and node
+       voltages. The startup bench judges each quantity through labelled
+       nets and stops when a nodeset net is missing. The figures of named
+       devices are taken by the headroom, tail_trim and startup_devices
+       benches and the block benches, which only the schematic
+       configuration runs.
+     - Every row of signoff/bunta.toml, tcltest trim-6.1, and the rows
+       tail_current, replica_tracking and startup_device of the schematic
+       configuration.
+   * - DR34
+     - The model builder accepted ngspice's transient fall-back from a
+       failed operating point. The eye record did not say how far its
+       10^5 bits reach.
+     - minor
+     - The model bench refuses a log with the fall-back or an error. The
+       eye record states its reach of about 1e-5 and that 1e-12 is
+       inferred from Q.
+     - tcltest model-7.1 and 7.2, and doc/eye_record.md.
+   * - DR35
+     - Magic's MIM generator draws at most 30 × 30 µm, and XCVGS, XCREF
+       and XCC were single large MIMs.
+     - serious
+     - Each is written as four units of at most 25 × 25 µm.
+     - Rows pm_bias_vgs, pm_bias_ref and phase_margin_cmfb. LVS of the
+       bias and CMFB cells comes with their drawings.
+   * - DR36
+     - bunta instantiates the estimated wire loads, ideal capacitors that
+       fail the LVS of a drawn macro.
+     - serious
+     - Left to the drawing of the top level, which moves the estimates
+       out of bunta.
+     - Not covered yet. The top level is not drawn.
+
+The sensitivity stretch row, which missed at ff_hot and at three
+crossings, was also worked on in this round. The feedback segments were
+lengthened after three recorded attempts, as the design notes describe.

@@ -32,7 +32,7 @@ M1 is 300/0.25 µm rather than 180/0.15 µm. At the fast corner the short pair's
 
 ### 1.5 Low-Vt followers and longer feedback segments
 
-The followers are nfet_01v8_lvt, which lifts g2 and the stage-2 source s2 by about 0.12 V, and each feedback segment is 12.7 µm long (1.6 kΩ instead of 1.5 kΩ). Both answer the transimpedance and M2 misses at fast, 1.62 V and 125 C (section 2.25).
+The followers are nfet_01v8_lvt, 120/0.5 µm, which lifts g2 and the stage-2 source s2 by about 0.12 V against standard-Vt devices. Each feedback segment is 14.6 µm long, 1.8 kΩ, against the plan's 1.5 kΩ. The low-Vt followers and a first lengthening to 12.7 µm answered the transimpedance and M2 misses at fast, 1.62 V and 125 C (section 2.25). The second lengthening meets the sensitivity stretch row (section 2.37), and the followers were widened from 80 µm to keep M2b's margin under signal (section 2.43).
 
 ### 1.6 Tail DAC of four fixed units
 
@@ -40,11 +40,19 @@ The magnitude DAC has 4 fixed units and binary units of 1, 2 and 4, so the tail 
 
 ### 1.7 Estimated wire loads and the configurations
 
-bunta.spice adds the core's estimated wire loads on its ten ports, scaled by the parameter core_wires that each configuration sets. The estimates are the drawn core's extracted port capacitances, rounded. signoff/bunta_schematic.toml sets core_wires to 1 and simulates every cell from its schematic, at the locked corners and the twelve crossings. signoff/bunta.toml sets it to 0 and simulates the extracted core with the other four cells from their schematics. signoff/bunta_core.toml signs off the drawn core alone.
+bunta.spice adds the core's estimated wire loads on its ten ports, scaled by the parameter core_wires that each configuration sets. The estimates are the port capacitances of the redrawn core's extraction, rounded, and they read the bandwidth about 0.7 % below the extracted core at ss_hot and ff_hot. signoff/bunta_schematic.toml sets core_wires to 1 and simulates every cell from its schematic, at the locked corners and the twelve crossings. signoff/bunta.toml sets it to 0 and simulates the extracted core with the other four cells from their schematics. signoff/bunta_core.toml signs off the drawn core alone.
 
 ### 1.8 Model blocks probed in the trimmed circuit
 
-The model's stage transfers are taken inside the whole trimmed circuit, from the photocurrent to g2 and from g2 to the output as the ratio of the two node voltages, so each stage sees its real load, bias and common-mode loop. Stage 2 is driven from g2 alone, so the ratio is its own transfer. The assembled model is compared with the circuit's response from the photocurrent to the output, which no fit uses. The fits are Levy's linear least squares with Sanathanan-Koerner weights, which return a known two-pole or one-pole response exactly.
+The model's stage transfers are taken inside the whole trimmed circuit, from the photocurrent to g2 and from g2 to the output as the ratio of the two node voltages, so each stage sees its real load, bias and common-mode loop. Stage 2 is driven from g2 alone, so the ratio is its own transfer. The assembled model's bandwidth is compared with the circuit's response from the photocurrent to the output, taken from the same AC sweep as the fitted stage transfers, so the row model_bandwidth shows how closely the fit follows its own data. The row model_eye_agreement compares the model where it was not fitted. The model's bit-centre eye at the prbs bench's 2 µA and 8 µA PRBS7 records is held within 10 % of the eye of a transient of the trimmed transistors, with the model's noise off, since ngspice's devices are silent in transient. The fits are Levy's linear least squares with Sanathanan-Koerner weights, which return a known two-pole or one-pole response exactly.
+
+### 1.9 ibtest in operation
+
+In operation ibtest is tied to vss, which turns the replica off. The tester holds it at 0.9 V only while it trims the die at 27 C and 1.80 V. Every bench runs with the tie, and benches/trim.inc sets the tester's 0.9 V again after each reset of the trim, because ngspice's reset restores every alter. With the pin on vss the replica drain sits at 0 V and no junction is forward-biased, and the supply current at tt is the same as with the tester at 0.9 V (4.2443 mA).
+
+### 1.10 Figures of named devices
+
+Extraction renames devices and every net that carries no label, so no deck that signoff/bunta.toml runs reads a device by name. The trim and the model bench read only i(vibtest) and node voltages, and the startup bench judges the tail current through the drop on RD (vdd less the mean of d1p and d1n), the constant-gm current through the voltage on its resistor (net rs), the VSG/R current through the drop on its resistor (vdd less gv), VOCM and the output common mode. The figures of named devices are taken by the headroom, tail_trim and startup_devices benches and the block benches, which only signoff/bunta_schematic.toml runs. A capacitance-only extraction leaves every DC current unchanged, so those figures hold for the drawn cells. The nets that a nodeset or a probe names in a deck of signoff/bunta.toml are ng, pg, rs, gv, nd, nv, refp, refm, qa, qb, reft and refn in bunta_bias, and ports elsewhere, and each drawn cell must label them. ngspice 45 only warns about a nodeset on a missing net and goes on, so the startup bench reads every nodeset net back after its operating point and stops when one is missing.
 
 ## 2 Failures and fixes
 
@@ -108,7 +116,7 @@ With its source on qa, the reference's start-up device acted as a follower that 
 
 ### 2.14 Spread of the tail reference
 
-σ(R0) was 5.6 % over 30 samples at tt, because the constant-gm and VSG/R devices and their copies were small. Their mirrors are now 48/6 µm and the VSG/R devices have twice the width and length, which brings σ of Iref from 5.2 % to 2.2 %. Lengthening XMN1 and XMN2 to 4 µm instead steepened Icgm at ff and moved the best slope code to 3 at ff_cold, so that pair is widened at 2 µm with XRCGM cut by √2.
+σ(R0) was 5.6 % over 30 samples at tt, because the constant-gm and VSG/R devices and their copies were small. Their mirrors are now 48/6 µm and the VSG/R devices have twice the width and length, which brings σ of Iref from 5.2 % to 2.2 %. Lengthening XMN1 and XMN2 to 4 µm instead steepened Icgm at ff and moved the best slope code to 3 at ff_cold, so that pair is widened at 2 µm with XRCGM cut by √2. XRCGM was later redrawn 2.85 µm wide (section 2.40).
 
 ### 2.15 VSG/R cell squeezed at slow, low poly and cold
 
@@ -184,7 +192,7 @@ Parameters are fixed at compile time, but the model bench and the eye pass their
 
 ### 2.33 Length of the eye record
 
-`$dist_normal` costs about 2.5 µs a call in Icarus 13, and the model draws three a step, so 10⁵ bits at a 10 ps step would take about 17 minutes a record. The eye runs at 41.667 ps, 160 steps a bit, where the exact section step holds the transfer, and the sampled noise density stays within 1.1 % up to 1 GHz. The four records of `make eye` run side by side and take about 5 minutes.
+`$dist_normal` costs about 2.5 µs a call in Icarus 13, and the model draws three a step, so 10⁵ bits at a 10 ps step would take about 17 minutes a record. The eye runs at 41.667 ps, 160 steps a bit, where the exact section step holds the transfer, and the sampled noise density stays within 1.1 % up to 1 GHz. The records of `make eye` run `EYE_JOBS` at a time, four by default, and `make eye EYE_JOBS=2` took 26 minutes at commit 08ec5e8, of which 854 s were records.
 
 ### 2.34 Flicker noise in the model
 
@@ -200,7 +208,18 @@ In a control block, `compose v values -40 -25 -10` reads its list as one express
 
 ### 2.37 Sensitivity stretch row at ff_hot
 
-The model bench on the extracted core gives −26.73 dBm at ff_hot against the stretch limit of −27 dBm, and −27.39 to −28.54 dBm at the other four locked corners (CI run of f37fc2e). On the schematic it also misses at ss_lowpoly_1v62_hot (−26.64 dBm), ff_1v62_hot (−26.66 dBm) and ss_lowpoly_1v98_hot (−26.70 dBm). Meeting it at ff_hot needs σ 6 % lower, from 54.2 to 51.0 nA, so 11.5 % less noise power after the reference receiver. At ff_hot the white input noise of stage 1 is 4.71 pA/√Hz and stage 2 adds 1.84 pA/√Hz referred to the input (EO2 over A2·ZT1·AF in the fitted model). The two 3.2 kΩ feedback resistors alone give about 3.7 pA/√Hz at 125 C and nominal resistance, a little over half of the power. A longer RF lowers its noise only as 1/RF and takes the bandwidth down at once, where the worst corner has 27 MHz to spare, and more stage-1 current would buy gain only against the rest. No change was made, and the stretch row stays printed as unmet at ff_hot with −26.73 dBm.
+The model bench on the extracted core gave −26.73 dBm at ff_hot against the stretch limit of −27 dBm (CI run of f37fc2e), and on the schematic it also missed at ss_lowpoly_1v62_hot (−26.64 dBm), ff_1v62_hot (−26.66 dBm) and ss_lowpoly_1v98_hot (−26.70 dBm). At ff_hot the white input noise of stage 1 was 4.71 pA/√Hz and stage 2 added 1.84 pA/√Hz referred to the input (EO2 over A2·ZT1·AF in the fitted model). The two feedback resistors alone gave about 3.7 pA/√Hz at 125 C, a little over half of the power, and the pair's and RD's noise is referred to the input through RF as well, so a longer RF lowers both. The bandwidth falls at once, though, and more tail current or a larger RD would take the drop across RD out of the M2 stack, which had under 0.1 V to spare at ff, high poly, 1.62 V and 125 C.
+
+Three trades were tried on the schematic, with `signoff sim signoff/bunta_schematic.toml model` at the two corners of worst sensitivity and `ac` and `headroom` at the corners of least bandwidth and margin, on a scratch copy of commit 9a687a1. They are listed below.
+
+| Attempt | ff_hot (dBm) | ss_lowpoly_1v62_hot (dBm) | Bandwidth, ss_hot (MHz) | Bandwidth, ff_highpoly_1v62_hot (MHz) | Other effect |
+|---|---|---|---|---|---|
+| As landed, RF segments 12.7 µm | −26.73 | −26.64 | 130.6 | 127.2 | |
+| 1, RF segments 14.6 µm | −27.15 | −27.07 | 116.3 | 113.0 | least transimpedance up from 73.23 to 74.36 dBΩ |
+| 2, RF segments 15.2 µm | −27.28 | −27.20 | 112.3 | 109.2 | |
+| 3, RF segments 14.0 µm and RD 3.45 µm long | −27.02 | −26.93 | 125.4 | 122.2 | M2 margin at ff_highpoly_1v62_hot 0.069 V, tail margin at ss_hot 0.150 V |
+
+RD spends the M2 headroom for little noise, so attempt 3 was dropped. Attempt 2 leaves the bandwidth 9 % above its limit at the worst crossing, before the other cells are drawn, so attempt 1 was taken. It pushed M2b under the largest signal below its 50 mV (section 2.43), which wider followers mended, and they raised the transimpedance and the sensitivity a little further. In the CI run of the final design the stretch row is met at every corner of both configurations (README).
 
 ### 2.38 Clipping sweep past its peak
 
@@ -210,25 +229,77 @@ The model bench first required both ends of the ±400 µA clipping sweep to be f
 
 The model bench first took the transistors' bandwidth in Tcl at half power (3.01 dB) from its AC table, while the blocks deck already measured it 3 dB down as the ac bench does, and printed that figure unused. Its transistors' bandwidth read about 0.2 % above the bandwidth row. The bench now takes the deck's measure, and the model's bandwidth is taken 3 dB down from its impulse response, so both sides of model_bandwidth use the ac bench's definition. The σ integral also accepted a noise table that stopped short of 10 kHz to 10 GHz, and would have read low. It now refuses one. The datasheet's AC curve was drawn by a copy of the ac bench, and the ac bench now writes it itself.
 
+### 2.40 Drawable bias resistors and capacitors
+
+Magic draws res_high_po only at fixed widths and a MIM only up to 30 × 30 µm, and netgen compares each MIM's w and l rather than adding up units. XRCGM (2 µm wide) and XRVGS (1 µm) could not be drawn, and XCVGS (50 × 50 µm), XCREF (40 × 40 µm) and XCC (38 × 38 µm) would have been drawn at 30 × 30 µm. XRCGM is now 2.85 × 53.52 µm and XRVGS two segments of 1.41 × 58.71 µm, each sized for the same resistance including its heads (6248.6 and 27640 Ω against 6248.7 and 27642 Ω). XCVGS, XCREF and XCC are four units each of 24.93, 19.93 and 18.93 µm square, sized for the 0.15 µm edge that the MIM model adds to each side. Icgm and Ivgs at tt moved by under 0.01 % (20.2416 and 20.8209 µA, block_bias bench). The trimmed tail on the poly-corner dies moved by up to 0.4 %, because the wider resistors follow the poly line-width shift less. `make slope-table` gave the same codes, with R0 of 72.49, 88.44 and 114.97 µA.
+
+### 2.41 Bandgap amplifier tail
+
+XNT, 16/8 µm, had 22 mV of saturation margin at ss, low poly, 1.62 V and 125 C, with 0.12 V of overdrive and reft at 0.14 V. XNT and its diode XNTD are now 64/4 and 32/4 µm, eight times wider for their length, which gives at least 73 mV.
+
+### 2.42 CMFB pair, mirror side
+
+XMA had 45.8 mV of margin at ff_hot, because the 8/1 µm mirror diode put ota 50 mV above vctl. Mirror devices of 16/1 µm give at least 89.7 mV, at ff_hot in the signoff runs of commit 4312327. They cost 1.6 to 3.1 degrees of CMFB phase margin, and the better balance moved the output common mode down by 0.5 to 1.5 points.
+
+### 2.43 M2b under the largest signal
+
+The row headroom_m2_signal takes M2b's margin with the largest PRBS photocurrent, 8 µA, held as DC, plus the current that gives the worst differential offset of the mismatch runs (19.4 mV at the output) in the direction that raises outp. With the first feedback segments M2b had 53.9 mV at ff, high poly, 1.62 V and 125 C. The longer segments of section 2.37 raised the transimpedance and the swing, and M2b fell to 49.4 mV there in the schematic run of commit 65a2ca4. Since M2's margin is close to V(g2) + |Vtp| − V(out), whatever its overdrive, only a higher g2 helps. The followers were widened from 80 to 120 µm, which lowers their VGS and raised the margin to 74 mV. The M7 margin at ss, low poly, 1.62 V and −40 C fell from 0.090 to 0.069 V in exchange.
+
+### 2.44 Replica cascode at the trim
+
+On a die that reads high (fast, high poly), tail1 sits at 0.79 V at 27 C and 1.80 V with magnitude code 0, and the replica cascode then has 15 mV of margin against the tester's 0.9 V. That reading lies far from the 78 µA target. The row headroom_replica_cascode is therefore judged at the readings that decide the trim, R0 at the reset codes, the picked magnitude code and its two neighbours, and the trimmed codes, where it has at least 65 mV. The headroom bench prints the margin at all eight codes.
+
+### 2.45 ngspice control language
+
+A nodeset on a missing net gives only a warning. `reset` restores every `alter`. A vector made by `let` is lost once a later analysis makes a new plot, so values are carried across analyses as variables. `set` lower-cases its value, and `c` is the speed of light, so a capacitance vector named c read 2.998e8. `${name}` does not expand, and names are built as `cap_{$port}_ff`. signoff and ngspice read an `.include` wherever it stands, also inside a loop of a control block, relative to the including file.
+
+### 2.46 Operating point by the transient fall-back
+
+When op, gmin stepping and source stepping fail, ngspice 45 runs a transient operating point, and if that succeeds it makes an op plot like a good one. A divider forced into it with `optran 0 0 0 100n 10u 0` read 0.4999998 V and passed the check that the plot is new. The model bench now refuses any ngspice log that holds "Transient op started", an error line, "simulation(s) aborted", "timestep too small" or "operating point failed", as the trim tester does. It also writes the same start-up lines as signoff, `set numdgt=10` included, which it had left out.
+
+### 2.47 Cost of the model's bandwidth
+
+The model's bandwidth is taken as the decks take it, 3 dB below the reading at 1 MHz at the first falling crossing. Scanning the impulse transfer on a grid of 40 points a decade took 10 s of Tcl at 65536 samples, and cutting the impulse tail below 1e-12 of its peak gives the same answer in 0.85 s. The transistor records of the eye comparison add about 50 s to each run of the model bench (142 s against 92 s at tt).
+
+### 2.48 Supply ring and edge pins of the core
+
+A first supply ring of 3 µm, with vdd only above the resistor row, left no room for a route of 150 fF for the planted cmrr fault, and pins crossing the ring on metal2 would have cut the ring's empty metal2 track. The ring is 4.5 µm wide again, vss on metal1 under vdd on metal3 all round, the signal pins cross it on metal4, and M7's vdd enters the ring on metal3. The top level must therefore join the core on metal4.
+
+### 2.49 Wide metal3 spacing
+
+The tail1 riser of the redrawn core ended 0.4 µm from the vdd ring and failed met3.3d, because metal3 over 3 µm wide needs 0.4 µm to a neighbour. The riser now ends 0.52 µm inside the ring.
+
+### 2.50 Crossovers of the stage-2 tracks
+
+The stage-2 output and gate tracks trade places at the core's axis so that both sides see the same wiring. With outn jumping, the extracted outp and outn differed by 0.30 fF and g2p and g2n by 0.70 fF. Choosing which net jogs and which jumps brought them to 0.02 and 0.43 fF.
+
+### 2.51 Size of a layout slip
+
+Gate tracks of stage 2 that do not trade places differ by only 0.88 fF, and a thin wire slipped to one side adds 1 to 5 fF, so such slips pass the wiring_symmetry row's 3 fF only at its edge. The planted slip of that row ties the two dummies at the inn end of the input pair to the inn strap beside them, which adds 24.5 to 31.8 fF to inn and still passes DRC and LVS, since LVS drops a dummy whose terminals are shorted.
+
+### 2.52 Via margin of M7
+
+The drain stripes of M7 first carried one via1 each, which met the current rule with no margin (6 cuts for 0.49 mA a half). Each stripe now has two.
+
 ## 3 Slope table
 
-`make slope-table` was run once outside CI at commit 36a18eb, and its table is committed in fb84a0f. It runs the tempco bench at tt, ss_cold and ff_cold, and picks for each die the code whose 50 C bandwidth slope lies nearest zero. The table holds code 4 for all three readings (R0 = 72.69, 88.43 and 114.57 µA).
+`make slope-table` was run outside CI on the drawable bias cells, and its table is committed in 27e275a. It runs the tempco bench at tt, ss_cold and ff_cold, and picks for each die the code whose 50 C bandwidth slope lies nearest zero. The table holds code 4 for all three readings (R0 = 72.49, 88.44 and 114.97 µA). It was run again at commit 4312327, after the feedback segments and followers changed, and wrote the same table.
 
-The slopes of every code at the three table dies and at one corner of each crossing die and supply are listed below, in %/K of the 50 C bandwidth. They come from the tempco bench of the CI run of `signoff run signoff/bunta_schematic.toml` at commit 5469a51, where each die runs with its own trimmed magnitude code.
+The slopes of every code at the three table dies and at one corner of each crossing die and supply are listed below, in %/K of the 50 C bandwidth. They come from the tempco bench of `signoff run signoff/bunta_schematic.toml` at commit 4312327, where each die runs with its own trimmed magnitude code.
 
 | Corner | R0 (µA) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 88.43 | −0.305 | −0.220 | −0.144 | −0.074 | −0.011 | +0.047 | +0.099 | +0.148 |
-| ss_cold | 72.69 | −0.250 | −0.199 | −0.144 | −0.085 | −0.021 | +0.049 | +0.124 | +0.206 |
-| ff_cold | 114.57 | −0.359 | −0.228 | −0.130 | −0.056 | +0.001 | +0.045 | +0.078 | +0.105 |
-| ss_lowpoly_1v62_cold | 123.27 | −0.281 | −0.198 | −0.122 | −0.052 | +0.013 | +0.072 | +0.127 | +0.178 |
-| ss_lowpoly_1v98_cold | 123.27 | −0.278 | −0.195 | −0.120 | −0.053 | +0.008 | +0.063 | +0.113 | +0.159 |
-| ss_1v98_cold | 72.69 | −0.245 | −0.196 | −0.143 | −0.088 | −0.029 | +0.033 | +0.097 | +0.166 |
-| ff_highpoly_1v62_cold | 68.28 | −0.360 | −0.253 | −0.162 | −0.084 | −0.017 | +0.042 | +0.092 | +0.136 |
-| ff_highpoly_1v98_cold | 68.28 | −0.348 | −0.247 | −0.161 | −0.089 | −0.027 | +0.025 | +0.070 | +0.108 |
-| ff_1v62_cold | 114.57 | −0.365 | −0.231 | −0.130 | −0.052 | +0.008 | +0.055 | +0.091 | +0.120 |
+| tt | 88.44 | −0.310 | −0.224 | −0.146 | −0.075 | −0.010 | +0.048 | +0.102 | +0.151 |
+| ss_cold | 72.49 | −0.255 | −0.203 | −0.147 | −0.086 | −0.020 | +0.051 | +0.128 | +0.211 |
+| ff_cold | 114.97 | −0.362 | −0.230 | −0.131 | −0.056 | +0.001 | +0.046 | +0.080 | +0.107 |
+| ss_lowpoly_1v62_cold | 122.94 | −0.284 | −0.200 | −0.123 | −0.052 | +0.013 | +0.074 | +0.129 | +0.181 |
+| ss_lowpoly_1v98_cold | 122.94 | −0.281 | −0.197 | −0.122 | −0.054 | +0.008 | +0.064 | +0.115 | +0.162 |
+| ss_1v98_cold | 72.49 | −0.251 | −0.200 | −0.145 | −0.089 | −0.029 | +0.034 | +0.101 | +0.171 |
+| ff_highpoly_1v62_cold | 68.46 | −0.365 | −0.257 | −0.165 | −0.085 | −0.017 | +0.042 | +0.093 | +0.138 |
+| ff_highpoly_1v98_cold | 68.46 | −0.354 | −0.251 | −0.163 | −0.090 | −0.027 | +0.027 | +0.072 | +0.112 |
+| ff_1v62_cold | 114.97 | −0.369 | −0.234 | −0.132 | −0.053 | +0.008 | +0.055 | +0.092 | +0.121 |
 
-Code 4 is nearest zero on every die except the fast, high-poly die at 1.98 V, where code 5 is nearer by 0.002 %/K. The fast, high-poly die reads 68.28 µA, close to the slow die's 72.69 µA, so one reading cannot tell the two apart, but both want code 4 here. The bandwidth ratio at these corners is 1.020 to 1.050, held by the row bandwidth_ratio_crossings.
+Code 4 is nearest zero on every die except the fast, high-poly die at 1.98 V, where code 5 is nearer by 0.0004 %/K (+0.0266 against −0.0270). The fast, high-poly die reads 68.46 µA, close to the slow die's 72.49 µA, so one reading cannot tell the two apart, but both want code 4 here. The bandwidth ratio at these corners is 1.023 to 1.051, held by the row bandwidth_ratio_crossings.
 
 ## 4 Crossings
 
@@ -260,15 +331,47 @@ The whole circuit is judged at the twelve crossings by `signoff run signoff/bunt
 
 ## 5 Mismatch
 
-The fixed-seed runs of 30 samples at tt cover cmrr, ocm and the trimmed tail current in both configurations. The CI run at commit 5469a51 gave the figures below.
+The fixed-seed runs of 30 samples at tt cover cmrr, the output level and the trimmed tail current. The signoff runs of commit 4312327 gave the figures below. The tail current is taken by the tail_trim bench, which only the schematic configuration runs.
 
 | Figure | Schematic | Extracted core | Limit |
 |---|---|---|---|
-| CMRR at 10 MHz, worst (dB) | 40.88 | 39.14 | ≥ 30 |
-| Output common mode error (%) | −3.10 to +3.90 | −5.74 to +5.46 | ±10 |
-| Tail current error after trim (%) | −7.38 to +7.55 | −9.61 to +9.04 | ±18.8 |
-| Differential output offset, no light (mV) | −11.2 to +17.3 | −19.4 to +14.1 | none |
+| CMRR at 10 MHz, worst (dB) | 41.67 | 43.63 | ≥ 30 |
+| CMRR with the dummy photodiode 1 % above, worst (dB) | 36.04 | 35.64 | ≥ 30 |
+| CMRR with the dummy photodiode 1 % below, worst (dB) | 34.75 | 36.08 | ≥ 30 |
+| Output common mode error (%) | −4.14 to +2.47 | −5.37 to +2.22 | ±10 |
+| Tail current error after trim (%) | −8.40 to +6.98 | | ±18.8 |
+| Differential output offset, no light (mV) | −10.9 to +16.3 | −13.1 to +11.9 | none |
 
-The worst differential output offset is 19.4 mV, on the extracted core, about the output swing of a 2.5 µA photocurrent, so the limiting amplifier's offset loop must cancel at least that much. The spreads of the two configurations differ by more than the wiring alone would suggest. The extracted core's devices come in another order, which may give them other draws, but this was not checked.
+With the dummy photodiode 1 % off, the rejection falls to about 35 dB, close to the C/ΔC of 40 dB combined with the amplifier's own. The worst differential output offset is 16.3 mV, about the output swing of a 1.9 µA photocurrent, so the limiting amplifier's offset loop must cancel at least that much. The row headroom_m2_signal applies the 19.4 mV of the earlier run, which is larger. The spreads of the two configurations differ by more than the wiring alone would suggest. The extracted core's devices come in another order, which may give them other draws, but this was not checked.
 
-The replica's own mismatch adds to the trim error. In the same run the tail is −3.7 to +2.6 % off 32 times the reading on the schematic (σ 1.4 %) and −3.8 to +3.2 % on the extracted core, against 0.1 % on the nominal die, because the trimmed replica is only 4 to 11 fingers of 2.5/0.5 µm. The row replica_tracking is held on the nominal dies only.
+The replica's own mismatch adds to the trim error. In the same run the tail is −4.74 to +3.26 % off 32 times the reading on the schematic, against 0.1 % on the nominal die, because the trimmed replica is only 4 to 11 fingers of 2.5/0.5 µm. The row replica_tracking is held on the nominal dies only.
+
+## 6 Current paths of the core
+
+Every current path of the drawn core is sized to a third of the average limit of the kit's technology LEF, which Black's law at 125 C scales to 0.28 to 0.37 of its 90 C figures. The limits are 0.12 mA a cut for mcon, 0.097 mA for via1, 0.16 mA for via2 and via3, 0.93 mA/µm for metal1 and metal2 and 2.27 mA/µm for metal3 and metal4. The currents are the worst at 125 C after trim, from operating points of the schematic at ff_hot and ss_hot, scaled to the top of the tail allowance (by 1.121 at ff_hot, from +6.0 % to +18.8 %). They are listed below.
+
+| Path | Worst current, scaled (mA) |
+|---|---|
+| tail1 | 4.17 |
+| Drain branch, each side | 2.09 |
+| s2, M7 | 0.99 |
+| Stage-2 drain and output load, each side | 0.50 |
+| vdd of the core | 5.16 |
+| vss of the core, output-load returns | 0.99 |
+
+`layout/core.tcl` checks every path's cuts and widths against these currents as it draws, stops on a shortfall, and writes the check to build/gds/current_paths.txt. The main paths are given below, cuts and widths as drawn against those needed.
+
+| Path | Cuts, drawn / needed | Widths, drawn / needed (µm) |
+|---|---|---|
+| tail1 | mcon 1680 / 35, via1 120 / 44, plate to riser via2 35 / 27, riser to pin via3 35 / 27 | plate metal2 4.41 / 2.23 each side, riser metal3 3.0 / 1.84, pin metal4 3.0 / 1.84 |
+| Drain branch | drain stripes mcon 420 / 18 and via1 30 / 22, each row bus to the riser via2 8 / 7, each drain-load head mcon 96 / 18, via1 80 / 22 and via2 52 / 14 | stripe metal1 0.23 / 0.07, row bus metal2 1.27 / 1.12, riser metal3 2.0 / 0.92 |
+| vdd | each M7 half to the ring via2 20 / 4 | ring metal3 4.5 / 2.28, bar metal3 3.0 / 2.28 |
+| s2 and M7 | M7 drain stripes of a half mcon 162 / 5 and via1 12 / 6, M2 sources via1 28 / 11, riser via2 8 / 4 at each end | M7 buses metal2 1.8 / 0.53, s2 track metal2 1.8 / 1.06 |
+| Output, each side | unit drains mcon 150 / 3 and via1 6 / 3, load heads mcon 48 / 5, via1 10 / 6 and via2 8 / 4, track to load via2 6 / 4 | track metal2 1.8 / 0.54, load link metal3 0.8 / 0.22, vss return metal1 1.0 / 0.54 |
+| vss | | ring metal1 4.5 / 1.06 |
+
+The densest metal is the input pair's row bus at the drain riser, 0.82 mA/µm against 0.93 (88 % of the derated limit and 29 % of the LEF's own), taken as if the whole row half reached the riser from one side. The densest cuts are the row bus to riser via2, 0.13 mA a cut against 0.16 (82 %). The core's rings carry its own current only. The macro's 7 mA supply is left to the top level. The mcon counts of the device heads and stripes are those that the kit's generators draw at the present sizes, and the script does not recount them when a size changes.
+
+## 7 Resistance of the core's wires
+
+CI extracts capacitance only. One extraction with resistance (`parasitics = "rc"`) of the drawn core was run outside CI at commit 4312327, with `signoff sim` of a scratch copy of signoff/bunta.toml at ss_hot, without mismatch samples. It gave 115.45 MHz and 79.19 dBΩ against 117.41 MHz and 79.24 dBΩ from capacitance alone, so the wires' resistance takes 1.7 % of the bandwidth and 0.05 dB of the transimpedance. The trimmed reading moved from 82.75 to 82.62 µA. The same run on the core of commit 6da684d, with the first feedback segments, gave −1.8 % and −0.04 dB.

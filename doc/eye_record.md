@@ -6,15 +6,15 @@ A PRBS7 record at 150 Mb/s ran through the model and the fourth-order Bessel-Tho
 
 A record of 100000 bits can show a bit error ratio down to about 1e-5, one error in the record. The 1e-12 of the sensitivity lies far beyond that reach. It is not counted but inferred from the measured Q, through the Gaussian tail at which Q = 7.03 gives 1e-12, and it holds only as far as the spread of the samples at the decision is Gaussian.
 
-This record was made on 2026-12-23 from the circuit and model of commit 08ec5e8.
+This record was made on 2026-12-23 from the circuit and model of commit 4312327.
 
 | Corner | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors | Bits | Seed |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | -27.67 | 7.03 | 6.89 | 1.71 | 0.625 | 0 | 100000 | 1 |
-| tt | -24.67 | 14.03 | 13.41 | 6.43 | 0.812 | 0 | 100000 | 2 |
-| ff_hot | -26.73 | 7.03 | 6.98 | 1.62 | 0.625 | 0 | 100000 | 1 |
-| ff_hot | -23.73 | 14.03 | 13.75 | 5.95 | 0.825 | 0 | 100000 | 2 |
+| tt | -28.18 | 7.03 | 6.76 | 1.70 | 0.588 | 0 | 100000 | 1 |
+| tt | -25.18 | 14.03 | 12.85 | 6.31 | 0.800 | 0 | 100000 | 2 |
+| ff_hot | -27.25 | 7.03 | 6.89 | 1.60 | 0.613 | 0 | 100000 | 1 |
+| ff_hot | -24.25 | 14.03 | 13.40 | 5.86 | 0.825 | 0 | 100000 | 2 |
 
-Every measured Q lies within 4.4 % of its estimate, inside the 10 % that the record allows.
+Every measured Q lies within 8.4 % of its estimate, inside the 10 % that the record allows.
 
 ![Eye at tt at the sensitivity level](eye.png)
