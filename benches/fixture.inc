@@ -32,6 +32,13 @@ rslope0 dslope0 slope0 1k
 rslope1 dslope1 slope1 1k
 rslope2 dslope2 slope2 1k
 
+* power-down, low unless a bench drives pdctl
+* The register drives pd from the supply like the codes. pdctl is the
+* bit as 0 or 1, which the power-down bench turns into a waveform.
+vpdctl  pdctl   0   dc 0
+bpd     dpd     0   v = v(vdd)*v(pdctl)
+rpd     dpd     pd  1k
+
 * replica pin
 * Tied to vss in operation, which turns the replica off. The trim alone
 * raises this source to the tester's 0.9 V.

@@ -20,8 +20,8 @@
 
 xcore     inp inn fbp fbn d1p d1n tail1 g2p g2n ptail_m7 outp outn vdd 0 bunta_core
 xfollower d1p d1n g2p g2n nbias vdd 0                                 bunta_follower
-xcmfb     outp outn vocm ptail nbias vdd 0                            bunta_cmfb
-xbias     slope0 slope1 slope2 nsum nbias vocm vdd 0                  bunta_bias
+xcmfb     outp outn vocm ptail nbias pd pdb vdd 0                     bunta_cmfb
+xbias     slope0 slope1 slope2 pd pdb nsum nbias vocm vdd 0           bunta_bias
 xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd 0                      bunta_tail
 xwires    inp inn d1p d1n g2p g2n tail1 ptail outp outn 0               bunta_wires
 

@@ -11,27 +11,14 @@
 .include spice/bunta_tail.spice
 .include spice/bunta.spice
 .include benches/fixture.inc
-xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
+xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta
 
 * no light
 iph inp sub dc 0
 
-* running state of both bias cells and the reference, from an op at tt
-.nodeset v(xbunta.xbias.ng)   = 0.84
-.nodeset v(xbunta.xbias.pg)   = {vdd - 0.80}
-.nodeset v(xbunta.xbias.gv)   = {vdd - 0.56}
-.nodeset v(xbunta.xbias.nd)   = 0.87
-.nodeset v(xbunta.xbias.nv)   = 0.51
-.nodeset v(xbunta.xbias.refp) = {vdd - 0.82}
-.nodeset v(xbunta.xbias.refm) = {vdd - 0.81}
-.nodeset v(xbunta.xbias.qa)   = 0.69
-.nodeset v(xbunta.xbias.qb)   = 0.69
-.nodeset v(xbunta.xbias.reft) = 0.25
-.nodeset v(xbunta.xbias.refn) = 0.70
-.nodeset v(xbunta.vocm)       = 0.45
-
 .include benches/slope_table.inc
 .include benches/trim.inc
+.include benches/running.inc
 
 .control
 

@@ -2,12 +2,12 @@
 * bunta.spice  BUNTA transimpedance amplifier, top level
 * ----------------------------------------------------------------------
 
-.subckt bunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd vss
+.subckt bunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd vss
 
 xcore     inp inn inp inn d1p d1n tail1 g2p g2n ptail outp outn vdd vss bunta_core
 xfollower d1p d1n g2p g2n nbias vdd vss                         bunta_follower
-xcmfb     outp outn vocm ptail nbias vdd vss                    bunta_cmfb
-xbias     slope0 slope1 slope2 nsum nbias vocm vdd vss          bunta_bias
+xcmfb     outp outn vocm ptail nbias pd pdb vdd vss             bunta_cmfb
+xbias     slope0 slope1 slope2 pd pdb nsum nbias vocm vdd vss   bunta_bias
 xtail     mag0 mag1 mag2 nsum tail1 ibtest vdd vss              bunta_tail
 
 * wires

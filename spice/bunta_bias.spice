@@ -2,7 +2,7 @@
 * bunta_bias.spice  tail reference with trimmed slope, and VOCM bandgap
 * ----------------------------------------------------------------------
 
-.subckt bunta_bias slope0 slope1 slope2 nsum nbias vocm vdd vss
+.subckt bunta_bias slope0 slope1 slope2 pd pdb nsum nbias vocm vdd vss
 
 * ----------------------------------------------------------------------
 * Constant-gm cell, rising current
@@ -20,9 +20,10 @@ XMP2   pg  pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 nf=2 ad=7.2 as=7.2 p
 * While ng sits at zero, xsense_cgm is off and the weak pull-up holds sx_cgm
 * high, so xstart_cgm draws current out of pg into ng. Once the cell runs,
 * ng turns xsense_cgm on and xstart_cgm is cut off.
-XPU_CGM    sx_cgm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
-XSENSE_CGM sx_cgm ng  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ strong against the pull-up
-XSTART_CGM pg  sx_cgm ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device
+XPU_CGM    sx_cgm vss    pu_cgm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
+XPS_CGM    pu_cgm pd     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ cuts the pull-up in power-down
+XSENSE_CGM sx_cgm ng     vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ strong against the pull-up
+XSTART_CGM pg     sx_cgm ng     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device
 
 * ----------------------------------------------------------------------
 * VGS/R cell, falling current
@@ -49,9 +50,10 @@ XCVGS3 nd  vss sky130_fd_pr__cap_mim_m3_1 w=24.93 l=24.93 $ quarter of 5 pF
 XCVGS4 nd  vss sky130_fd_pr__cap_mim_m3_1 w=24.93 l=24.93 $ quarter of 5 pF
 
 * start-up
-XPU_VGS    sx_vgs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
-XSENSE_VGS sx_vgs nv  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ strong against the pull-up
-XSTART_VGS nd  sx_vgs nv vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device
+XPU_VGS    sx_vgs vss    pu_vgs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
+XPS_VGS    pu_vgs pd     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ cuts the pull-up in power-down
+XSENSE_VGS sx_vgs nv     vss    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ strong against the pull-up
+XSTART_VGS nd     sx_vgs nv     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device
 
 * ----------------------------------------------------------------------
 * Plain constant-gm output for followers and CMFB
@@ -193,11 +195,40 @@ XPMA   refp  refm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=4 ad=0.6 as=0.
 * While qa sits at zero, xsense_ref is off and the weak pull-up holds
 * sx_ref high, so xstart_ref pulls refp down. Once qa rises, xsense_ref
 * pulls sx_ref to ground and xstart_ref is cut off.
-XPU_REF    sx_ref vss    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
-XSENSE_REF sx_ref qa     vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trips near 0.3 V on qa
-XSTART_REF refp   sx_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device, long for a pull of a few uA
+XPU_REF    sx_ref vss    pu_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ weak pull-up, below 1 uA
+XPS_REF    pu_ref pd     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ cuts the pull-up in power-down
+XSENSE_REF sx_ref qa     vss    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ trips near 0.3 V on qa
+XSTART_REF refp   sx_ref vss    vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ start-up device, long for a pull of a few uA
 
 * output filter
 XCOCM  vocm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, filters the reference
+
+* ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+* Every switch sits on a gate or bias node. Off, each leaks into the node
+* it guards, so the clamps on the high-impedance nodes nd and refp are
+* long. gv is left to XRVGS, which pulls it to vdd once XMPA is off,
+* because a clamp there would hold XMPF at full VDS and leak through it.
+
+* complement for the pMOS clamps here and in bunta_cmfb
+XIPD pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ static inverter, minimum size
+XIND pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ static inverter, minimum size
+
+* pMOS gates and the VSG/R loop to vdd
+XOFF_PG   pg   pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ lifts 12 pF of mirror gates in well under 1 us, leak far below the 20 uA diode
+XOFF_ND   nd   pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ long, since nd is the high-impedance node of the VSG/R loop
+XOFF_REFP refp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ long, so its leakage into the amplifier output leaves VOCM unmoved
+
+* nMOS gates and the outputs to vss
+XOFF_NG    ng    pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ diode node, leak far below its 20 uA
+XOFF_NV    nv    pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ diode node, leak far below its 20 uA
+XOFF_NBIAS nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ follower sinks and CMFB bias off
+XOFF_NSUM  nsum  pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ tail DAC off, about 4 pF of gates
+
+* start-up devices held off
+XOFF_SXC sx_cgm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ long, so its leak stays far below the pull-up
+XOFF_SXV sx_vgs pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ long, so its leak stays far below the pull-up
+XOFF_SXR sx_ref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ long, so its leak stays far below the pull-up
 
 .ends bunta_bias

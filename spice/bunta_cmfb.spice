@@ -2,7 +2,7 @@
 * bunta_cmfb.spice  output common-mode feedback for the second stage
 * ----------------------------------------------------------------------
 
-.subckt bunta_cmfb outp outn vocm ptail nbias vdd vss
+.subckt bunta_cmfb outp outn vocm ptail nbias pd pdb vdd vss
 
 * ----------------------------------------------------------------------
 * Output sense
@@ -47,5 +47,13 @@ XCC4 vctl vss sky130_fd_pr__cap_mim_m3_1 w=18.93 l=18.93 $ quarter of 2.9 pF
 * vctl sets the current of a pMOS diode that the tail M7 mirrors 10:1
 XMC ptail vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=16 ad=14 as=14 pd=120 ps=120 $ 78 uA, low Vt so vctl stays under the pair at 125 C
 XMD ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.5 as=3.5 pd=30 ps=30 $ 1/10 of M7
+
+* ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+* M7 is turned off at its gate, so the outputs fall to vss through RL.
+
+XOFF_PTAIL ptail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ lifts 1.2 pF of M7 gate, leak far below the 78 uA diode
+XOFF_VCTL  vctl  pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ long, since vctl is the high-impedance amplifier output
 
 .ends bunta_cmfb

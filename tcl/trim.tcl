@@ -121,10 +121,11 @@ proc trim::deck {die magnitude slope} {
         "* Tester fixture" \
         "* [string repeat - 70]" \
         "" \
-        "xdut     inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta" \
+        "xdut     inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta" \
         "" \
         "vsupply  vdd     0       dc $supply" \
         "vtester  ibtest  0       dc $tester_volts" \
+        "vpd      pd      0       dc 0" \
         "" \
         "cinp     inp     0       1p" \
         "cinn     inn     0       1p" \

@@ -441,7 +441,7 @@ proc in_deck_trim {name sink} {
         ".param vdd=1.62" \
         ".include [file join $die spice bunta.spice]" \
         ".include [file join $::root benches fixture.inc]" \
-        "xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta" \
+        "xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta" \
         ".include $table_path" \
         ".include [file join $::root benches trim.inc]" \
         ".control" \
@@ -487,6 +487,49 @@ proc refusal_line {name} {
 test trim-6.2 {a die that sinks only with the pin on vss is refused by the in-deck trim} -body {
     list [catch {in_deck_trim pin_low {12.5e-6 * u(0.45 - v(ibtest))}}] [refusal_line pin_low]
 } -match regexp -result {^1 \{Error: no magnitude code brings ibtest within half a step of 78\.125 uA, the readings run from -?0 to -?0 uA \(R0 = -?0 uA\)\}$}
+
+# Both ends of the refusal window, as trim-3.6 to trim-3.9 give them to
+# the Tcl tester. The stand-in sinks s x (4 + mag), so its readings run
+# from 4 s to 11 s in steps of s. The target lies within half a step of
+# the top reading while s is at least 6.7935 uA, and of the bottom one
+# while s is at most 22.321 uA. Each case sits about half a microamp
+# from its edge.
+proc tester_sink {scale} {
+    return "$scale * u(v(ibtest) - 0.45)"
+}
+
+test trim-6.3 {a stand-in die just inside half a step beyond its top reading gets code 7 in the deck} -body {
+    dict get [in_deck_trim top_inside [tester_sink 6.85e-6]] mag_code
+} -result 7.000
+
+test trim-6.4 {a stand-in die just beyond half a step past its top reading is refused by the deck} -body {
+    list [catch {in_deck_trim top_outside [tester_sink 6.75e-6]}] [refusal_line top_outside]
+} -result {1 {Error: no magnitude code brings ibtest within half a step of 78.125 uA, the readings run from 27 to 74.25 uA (R0 = 47.25 uA)}}
+
+test trim-6.5 {a stand-in die just inside half a step below its bottom reading gets code 0 in the deck} -body {
+    dict get [in_deck_trim bottom_inside [tester_sink 22.2e-6]] mag_code
+} -result 0.000
+
+test trim-6.6 {a stand-in die just beyond half a step below its bottom reading is refused by the deck} -body {
+    list [catch {in_deck_trim bottom_outside [tester_sink 22.45e-6]}] [refusal_line bottom_outside]
+} -result {1 {Error: no magnitude code brings ibtest within half a step of 78.125 uA, the readings run from 89.8 to 246.95 uA (R0 = 157.15 uA)}}
+
+# Readings that fall with the code, x (15 - mag) in place of (4 + mag),
+# as a tail with its bits reversed: 15 x at code 0 down to 8 x at code 7.
+proc falling_sink {scale} {
+    set code {(v(mag0) + 2*v(mag1) + 4*v(mag2))/v(vdd)}
+    return "$scale * u(v(ibtest) - 0.45) * (15 - $code) / (4 + $code)"
+}
+
+test trim-6.7 {readings that fall with the code pick the nearest code in the deck} -body {
+    set figures [in_deck_trim falling [falling_sink 6e-6]]
+    list [dict get $figures r0_ua] [dict get $figures mag_code] [dict get $figures slope_code] \
+        [dict get $figures trim_reading_ua]
+} -result {72.000 2.000 5.000 80.340}
+
+test trim-6.8 {readings that fall with the code, just beyond half a step past the top one, are refused} -body {
+    list [catch {in_deck_trim falling_outside [falling_sink 4.98e-6]}] [refusal_line falling_outside]
+} -result {1 {Error: no magnitude code brings ibtest within half a step of 78.125 uA, the readings run from 39.84 to 74.7 uA (R0 = 59.76 uA)}}
 
 # ----------------------------------------------------------------------
 # Tester against the in-deck trim

@@ -16,7 +16,8 @@ vs1 s1 0 {vdd*slope1}
 vs2 s2 0 {vdd*slope2}
 
 * block under test
-xbias s0 s1 s2 nsum nbias vocm vdd 0 bunta_bias
+vpd pd 0 0
+xbias s0 s1 s2 pd pdb nsum nbias vocm vdd 0 bunta_bias
 
 * tail diode of bunta_tail as load
 xdiode nsum nsum 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.6 ps=5.6

@@ -16,7 +16,9 @@ inb   vdd nbias 20u
 xmnb  nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10
 
 * block under test, loaded by the stage-2 tail M7 of bunta_core
-xcmfb outp outn vocm ptail nbias vdd 0 bunta_cmfb
+vpd  pd  0 0
+vpdb pdb 0 {vdd}
+xcmfb outp outn vocm ptail nbias pd pdb vdd 0 bunta_cmfb
 xm7   s2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=34.8 pd=288 ps=288
 vs2   s2 0 {vdd - 0.3}
 

@@ -15,12 +15,14 @@ iph   inp sub dc 0 ac 1
 * blocks under test
 xcore     inp inn inp inn d1p d1n tail1 g2p g2n ptail outp outn vdd 0 bunta_core
 xfollower d1p d1n g2p g2n nbias vdd 0 bunta_follower
-xcmfb     outp outn vocm ptail nbias vdd 0 bunta_cmfb
+xcmfb     outp outn vocm ptail nbias pd pdb vdd 0 bunta_cmfb
 
 * stand-ins for the bias generator and tail DAC
 itail tail1 0 {itail}
 inb   vdd nbias 20u
 vvocm vocm 0 0.45
+vpd   pd   0 0
+vpdb  pdb  0 {vdd}
 xmnb  nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=1.2 pd=10 ps=10
 
 * limiting-amplifier inputs

@@ -6,7 +6,7 @@
 * circuit at the corner, and each writes its own table into the current
 * folder.
 
-xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
+xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta
 
 * photocurrent out of the signal input
 iph inp sub dc 0 ac 1

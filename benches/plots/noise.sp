@@ -11,7 +11,7 @@
 .include spice/bunta_tail.spice
 .include spice/bunta.spice
 .include benches/fixture.inc
-xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd 0 bunta
+xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta
 
 * photocurrent out of the signal input
 iph inp sub dc 0 ac 1

@@ -6,7 +6,7 @@
 * step, so R0 is 87.5 uA and magnitude code 2 (75.0 uA) lies nearest
 * 78.125 uA.
 
-.subckt bunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 ibtest vdd vss
+.subckt bunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd vss
 
 bsink ibtest vss i = 12.5e-6 * (4 + (v(mag0) + 2*v(mag1) + 4*v(mag2))/v(vdd))
 +                * (1 + 0.03*((v(slope0) + 2*v(slope1) + 4*v(slope2))/v(vdd) - 4))
