@@ -86,29 +86,46 @@ slope-table: check-kit
 # Tests
 # ----------------------------------------------------------------------
 
-test: tcltest model-test signoff
+test: draw
+	@mkdir -p $(SIGNOFF_LOGS)
+	@status=0; pids=""; \
+	$(MAKE) --no-print-directory tcltest model-test > $(SIGNOFF_LOGS)/tests.log 2>&1 & pids="$$pids $$!"; \
+	$(call run_configs); \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "==== tcltest and model testbenches"; cat $(SIGNOFF_LOGS)/tests.log; \
+	$(call print_configs); \
+	exit $$status
 
 tcltest:
 	$(TCLSH) tests/all.tcl
 
 # The configurations run side by side, because each one ends on a few long
-# benches that leave most cores idle. Each log is printed whole once all
-# have finished, and any run that fails fails the target.
+# benches that leave most cores idle, and make test runs the tcltest cases
+# and the model's testbenches beside them. Each log is printed whole once
+# all have finished, and any run that fails fails the target.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 SIGNOFF_LOGS    := build/signoff_logs
+
+define run_configs
+for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done
+endef
+
+define print_configs
+for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	done
+endef
 
 signoff: draw
 	@mkdir -p $(SIGNOFF_LOGS)
 	@status=0; pids=""; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
+	$(call run_configs); \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "==== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
-	done; \
+	$(call print_configs); \
 	exit $$status
 
 # ----------------------------------------------------------------------

@@ -50,6 +50,7 @@ The pins of `bunta` are given in the next table.
 | outp, outn | output | differential output, common mode 0.45 V ± 10 %, light on inp raises outp |
 | mag2..0 | static input | magnitude code, reset value 3 |
 | slope2..0 | static input | slope code, reset value 4 |
+| pd | static input | power-down, high stops every current of the macro and leaves the codes as they are; outp and outn then sit equal at vss, so the receiver holds the limiting amplifier off with the same signal |
 | ibtest | output | 1/32 replica of the tail current, sunk from a tester held at 0.9 V during the trim, tied to vss in operation, which turns the replica off |
 | vdd, vss | supply | 1.62 to 1.98 V, ground and substrate |
 

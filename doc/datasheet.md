@@ -59,6 +59,7 @@ The pins of `bunta` are given in the next table.
 | outp, outn | output | differential output into the limiting amplifier | common mode 0.45 V ± 10 %, 100 fF load a side |
 | mag2..0 | static input | magnitude code, binary, reset value 3 | CMOS, vss or vdd |
 | slope2..0 | static input | slope code, binary, reset value 4 | CMOS, vss or vdd |
+| pd | static input | power-down, high stops every current of the macro (section 3.8) | CMOS, vss or vdd, low in operation |
 | ibtest | output | replica of the input-pair tail current, 1/32 | sunk from a tester held at 0.9 V during the trim, 78.125 µA at the trim target, and tied to vss in operation, which turns the replica off |
 | vdd | supply | supply | 1.62 to 1.98 V |
 | vss | supply | ground and substrate | 0 V |
