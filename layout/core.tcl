@@ -135,6 +135,31 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# Two tracks that trade places at x = centre, 0 unless given. The first
+# net runs on track_a on the left and track_b on the right, and jogs
+# between them on metal2. The second does the opposite and jumps over
+# the jog on metal3, through square via2 arrays of the given size. Each
+# list gives a net's left and right ends.
+proc track_pair {first second track_a track_b width size {centre 0}} {
+    set jog   [expr {$width / 2.0}]
+    set reach [expr {$size / 2.0 + $jog + 0.2}]
+    set left  [expr {$centre - $reach}]
+    set right [expr {$centre + $reach}]
+
+    hwire metal2 [lindex $first 0] [expr {$centre + $jog}] $track_a $width
+    hwire metal2 [expr {$centre - $jog}] [lindex $first 1] $track_b $width
+    vwire metal2 $centre $track_a $track_b $width
+
+    hwire metal2 [lindex $second 0] [expr {$left + $size / 2.0}] $track_b $width
+    hwire metal2 [expr {$right - $size / 2.0}] [lindex $second 1] $track_a $width
+    set half [expr {$size / 2.0 - 0.06}]
+    set cuts [via_array via2 [expr {$left - $half}] [expr {$track_b - $half}] [expr {$left + $half}] [expr {$track_b + $half}]]
+    via_array via2 [expr {$right - $half}] [expr {$track_a - $half}] [expr {$right + $half}] [expr {$track_a + $half}]
+    vwire metal3 $left $track_a $track_b $size
+    hwire metal3 $left $right $track_a $size
+    return $cuts
+}
+
 # Tap strip 0.6 um across, contacted up to metal1.
 proc tap_strip {kind x1 y1 x2 y2} {
     set diffusion [dict get {p psubstratepdiff n nsubstratendiff} $kind]
@@ -441,15 +466,25 @@ proc head_stack {member end} {
     return [via_stack [expr {$x - $half}] [expr {$y - 0.8}] [expr {$x + $half}] [expr {$y + 0.8}]]
 }
 
-# feedback midpoints
-set rfa_y [expr {$top_y(RFa1) + 0.4}]
-set rfb_y [expr {$top_y(RFb1) - 0.4}]
-hwire metal2 [expr {$centre_x(RFa2) - 0.3}] [expr {$centre_x(RFa1) + 0.3}] $rfa_y 0.6
-via1 $centre_x(RFa2) $rfa_y
-via1 $centre_x(RFa1) $rfa_y
-hwire metal1 [expr {$centre_x(RFb1) - 1.0}] [expr {$centre_x(RFb2) + 1.0}] $rfb_y 0.6
-net_label rfa metal2 -0.3 [expr {$rfa_y - 0.3}] 0.3 [expr {$rfa_y + 0.3}]
-net_label rfb metal1 -0.3 [expr {$rfb_y - 0.3}] 0.3 [expr {$rfb_y + 0.3}]
+# Feedback midpoints. rfa and rfb share two metal2 tracks over the top
+# heads and trade places at a quarter and three quarters of the row, so
+# each runs half its length on each track and each jogs once and jumps
+# once. rfa takes the low track over its own outer heads, the order that
+# left the smaller difference to vdd and vss in extraction.
+set midpoint_end  [expr {$centre_x(RFa1) + 0.3}]
+set midpoint_high [expr {$top_y(RFa1) + 0.6}]
+set midpoint_low  [expr {$top_y(RFa1) - 0.6}]
+set crossing_x    [expr {$midpoint_end / 2.0}]
+set left_part     [list [expr {-$midpoint_end}] 0]
+set right_part    [list 0 $midpoint_end]
+track_pair $left_part $left_part $midpoint_high $midpoint_low 0.6 0.6 [expr {-$crossing_x}]
+track_pair $right_part $right_part $midpoint_high $midpoint_low 0.6 0.6 $crossing_x
+foreach {member y} [list RFa2 $midpoint_low RFa1 $midpoint_low RFb1 $midpoint_high RFb2 $midpoint_high] {
+    via1 $centre_x($member) $y
+}
+foreach {net y} [list rfa $midpoint_high rfb $midpoint_low] {
+    net_label $net metal2 -0.3 [expr {$y - 0.3}] 0.3 [expr {$y + 0.3}]
+}
 
 # ----------------------------------------------------------------------
 # Drains
@@ -613,33 +648,11 @@ foreach side {-1 1} {
     via1 $x [expr {$tap_y + 0.3}]
 }
 
-# Two tracks that trade places at x = 0. The first net runs on track_a
-# on the left and track_b on the right, and jogs between them on metal2.
-# The second does the opposite and jumps over the jog on metal3, through
-# square via2 arrays of the given size. Each list gives a net's left and
-# right ends.
-proc track_pair {first second track_a track_b width size} {
-    set jog   [expr {$width / 2.0}]
-    set reach [expr {$size / 2.0 + $jog + 0.2}]
-
-    hwire metal2 [lindex $first 0] $jog $track_a $width
-    hwire metal2 [expr {-$jog}] [lindex $first 1] $track_b $width
-    vwire metal2 0 $track_a $track_b $width
-
-    hwire metal2 [lindex $second 0] [expr {-$reach + $size / 2.0}] $track_b $width
-    hwire metal2 [expr {$reach - $size / 2.0}] [lindex $second 1] $track_a $width
-    set half [expr {$size / 2.0 - 0.06}]
-    set cuts [via_array via2 [expr {-$reach - $half}] [expr {$track_b - $half}] [expr {-$reach + $half}] [expr {$track_b + $half}]]
-    via_array via2 [expr {$reach - $half}] [expr {$track_a - $half}] [expr {$reach + $half}] [expr {$track_a + $half}]
-    vwire metal3 [expr {-$reach}] $track_a $track_b $size
-    hwire metal3 [expr {-$reach}] $reach $track_a $size
-    return $cuts
-}
-
+# output tracks
 set span [list [expr {-$track_end}] $track_end]
 set count [track_pair $span $span $high_y $low_y 1.0 1.0]
-need_cuts "outp, jump at x = 0" via2 $count [expr {$current_output / 2.0}]
-need_width "outn, jog at x = 0" metal2 1.0 [expr {$current_output / 2.0}]
+need_cuts "outn, jump at x = 0" via2 $count [expr {$current_output / 2.0}]
+need_width "outp, jog at x = 0" metal2 1.0 [expr {$current_output / 2.0}]
 
 # ----------------------------------------------------------------------
 # Supply ring

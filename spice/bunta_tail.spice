@@ -71,7 +71,7 @@ XRBIT2  rdrain gate2 vss vss sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=4 ad=1.5  as
 XRCASC  ibtest  cgate   rdrain vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=6.1 ps=6.1 m=24 mult=24 $ 24 copies of XRLEVEL
 XRLEVEL cgate   cgate   tail1  vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=6.1 ps=6.1 $ level shift of one VGS at 4 uA
 XRSINK  cmirror nsum    vss    vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.5 nf=1 ad=0.3 as=0.3 pd=2.8 ps=2.8 $ a fifth of the XMREF current at tt, 4 uA
-XRDIODE cmirror cmirror vdd    vdd sky130_fd_pr__pfet_01v8 w=4   l=2   nf=1 ad=1.2  as=1.2  pd=8.6 ps=8.6 $ long, so cgate keeps its VSD at 1.62 V
-XRFEED  cgate   cmirror vdd    vdd sky130_fd_pr__pfet_01v8 w=4   l=2   nf=1 ad=1.2  as=1.2  pd=8.6 ps=8.6 $ 1:1, feeds XRLEVEL
+XRDIODE cmirror cmirror vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=2   nf=1 ad=4.8  as=4.8  pd=32.6 ps=32.6 $ wide for a small VSG and VDSAT at 4 uA, matched to XRFEED
+XRFEED  cgate   cmirror vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=2   nf=1 ad=4.8  as=4.8  pd=32.6 ps=32.6 $ 1:1, feeds XRLEVEL, wide so it keeps 0.1 V of margin at the trim (4/2 um went into triode on the fast die)
 
 .ends bunta_tail
