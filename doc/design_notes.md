@@ -247,7 +247,7 @@ The row headroom_m2_signal takes M2b's margin with the largest PRBS photocurrent
 
 ### 2.44 Replica cascode at the trim
 
-On a die that reads high (fast, high poly), tail1 sits at 0.79 V at 27 C and 1.80 V with magnitude code 0, and the replica cascode then has 15 mV of margin against the tester's 0.9 V. That reading lies far from the 78 µA target. The row headroom_replica_cascode is therefore judged at the readings that decide the trim, R0 at the reset codes, the picked magnitude code and its two neighbours, and the trimmed codes, where it has at least 65 mV. The headroom bench prints the margin at all eight codes.
+On a die that reads high (fast, high poly), tail1 sits at 0.79 V at 27 C and 1.80 V with magnitude code 0, and the replica cascode then has 15 mV of margin against the tester's 0.9 V. That reading lies far from the 78 µA target. The row headroom_replica_cascode is therefore judged at the readings that decide the trim, R0 at the reset codes, the picked magnitude code and its two neighbours, and the trimmed codes, where it had at least 65 mV (61.8 mV since section 2.54). The headroom bench prints the margin at all eight codes.
 
 ### 2.45 ngspice control language
 
@@ -271,7 +271,7 @@ The tail1 riser of the redrawn core ended 0.4 µm from the vdd ring and failed m
 
 ### 2.50 Crossovers of the stage-2 tracks
 
-The stage-2 output and gate tracks trade places at the core's axis so that both sides see the same wiring. With outn jumping, the extracted outp and outn differed by 0.30 fF and g2p and g2n by 0.70 fF. Choosing which net jogs and which jumps brought them to 0.02 and 0.43 fF.
+The stage-2 output and gate tracks trade places at the core's axis so that both sides see the same wiring. With outp jumping, the extracted outp and outn differed by 0.30 fF and g2p and g2n by 0.70 fF. Choosing which net jogs and which jumps brought them to 0.02 and 0.43 fF. In the drawing as it stands outp jogs on metal2 and outn jumps on metal3, and a scratch copy with the output pair the other way round read 0.29 fF again at commit c027599.
 
 ### 2.51 Size of a layout slip
 
@@ -280,6 +280,54 @@ Gate tracks of stage 2 that do not trade places differ by only 0.88 fF, and a th
 ### 2.52 Via margin of M7
 
 The drain stripes of M7 first carried one via1 each, which met the current rule with no margin (6 cuts for 0.49 mA a half). Each stripe now has two.
+
+### 2.53 Feedback midpoints drawn apart
+
+The wiring_symmetry row reads only ports, so it could not see that the two feedback midpoints were drawn differently. rfa ran on metal2 over 39 µm from RFa2 to RFa1, and rfb on metal1 over 33 µm between the inner heads of RFb1 and RFb2. rfa had 0.56 fF more to vdd and 0.30 fF more to vss. Both midpoints now share two metal2 tracks 0.6 µm wide over the top heads, 1.2 µm apart, which trade places at a quarter and at three quarters of the row. Each net thus runs half its length on each track, jogs once on metal2 and jumps once on metal3, and both jumps lie on the high track. A single crossing at the axis left the net that jumps 0.15 to 0.17 fF more to vdd. With rfa on the low track over its own outer heads the differences to vdd and vss are 0.04 and 0.06 fF, against 0.09 and 0.12 fF with the tracks the other way round, so that order was kept.
+
+The capacitances of each midpoint, from `signoff extract signoff/bunta_core.toml bunta_core` at commit 07412e3 (before) and c027599 (after), are listed below in fF. The two orders of the tracks share most of the remaining difference to vss, which therefore lies in the heads, since RFa's outer heads sit beside the vss-tied dummy segments.
+
+| Net | rfa, before | rfb, before | rfa, after | rfb, after |
+|---|---|---|---|---|
+| vdd | 1.273 | 0.709 | 1.127 | 1.167 |
+| vss | 4.596 | 4.296 | 3.640 | 3.579 |
+| s2 | 0.203 | 0.293 | 0.262 | 0.277 |
+| g2p | 0.007 | 0.000 | 0.001 | 0.008 |
+| g2n | 0.008 | 0.000 | 0.009 | 0.000 |
+| outp, outn | 0.001 each | 0.000 | 0.001, 0.000 | 0.000, 0.001 |
+| The other midpoint | 2.695 | 2.695 | 4.626 | 4.626 |
+| Total | 8.785 | 7.993 | 9.667 | 9.658 |
+
+The coupling between the midpoints rose to 4.6 fF. It counts twice in the differential mode, so each midpoint sees about 14 fF in all, which with the two 1.8 kΩ halves in parallel puts a zero in the feedback at about 12 GHz, far above the band. `make layout` on this drawing ended SIGNOFF PASS with wiring_symmetry at 0.427 fF and the core configuration's bandwidth row at 117.65 MHz (ss_hot), and both layout faults still apply, pass DRC and LVS, and are caught (section 2.55 gives the figures).
+
+### 2.54 Level-shift feed of the replica at the trim
+
+XRFEED mirrors the 4 µA of XRSINK into XRLEVEL, which sets the replica cascode's gate one VGS above tail1. At the trim (27 C, 1.80 V, ibtest at 0.9 V) its drain sits 1.51 to 1.57 V above vss at tt at codes 1 and 0, since tail1 is highest at the lowest codes, and those are deciding codes on a die that reads high. The new row headroom_replica_feed judges XRFEED at the same codes as the replica cascode (section 2.44). With the 4/2 µm devices XRFEED read −5.4 mV on the fast die at code 0, a neighbour of its picked code 1, so it was in triode, and 69 mV at tt. XRDIODE and XRFEED were widened to 16/2 µm, which lowers both their VDSAT and the diode's VSG, and the row now reads 109 mV at worst. With the change the replica cascode's margin fell from 65.0 to 61.8 mV on the fast die and by 1.5 mV at tt.
+
+The headroom bench was run with `signoff sim signoff/bunta_schematic.toml headroom --corner NAME` at commit c027599, and with the earlier devices in the same bench, at the corners below (V). The fast dies share one state at the trim, so ff_cold, ff_hot and ff_1v62_cold read the same replica figures. ss_lowpoly_1v62_cold was run as well because it picks code 0.
+
+| Corner | Picked code | headroom_sink | headroom_m2 | headroom_replica_cascode | headroom_replica_feed | headroom_replica_feed, 4/2 µm |
+|---|---|---|---|---|---|---|
+| tt | 2 | 0.659 | 0.653 | 0.110 | 0.168 | 0.069 |
+| ff_cold | 1 | 0.908 | 0.916 | 0.062 | 0.109 | −0.005 |
+| ff_hot | 1 | 0.657 | 0.424 | 0.062 | 0.109 | −0.005 |
+| ss_cold | 4 | 0.541 | 0.741 | 0.207 | 0.274 | 0.188 |
+| ff_highpoly_1v98_cold | 4 | 0.890 | 0.870 | 0.159 | 0.249 | 0.160 |
+| ff_1v62_cold | 1 | 0.611 | 0.625 | 0.062 | 0.109 | −0.005 |
+| ss_lowpoly_1v62_cold | 0 | 0.585 | 0.812 | 0.110 | 0.133 | not run |
+
+headroom_sink and headroom_m2 now take the smaller margin of XMSa and XMSb and of M2a and M2b. Without mismatch and without light the two sides read the same, so these figures did not change. The replica rows were run again at tt and ff_cold, and replica_tracking_codes also at ss_cold, where it was worst. They are listed below in %, with the 4/2 µm devices first.
+
+| Row | tt | ff_cold | ss_cold |
+|---|---|---|---|
+| tail_current | −2.40, −2.40 | +6.37, +6.37 | |
+| tail_current_mismatch, worst of 30 | −8.40, −8.40 | +12.48, +12.48 | |
+| replica_tracking | −0.082, −0.097 | −0.215, −0.237 | |
+| replica_tracking_codes | 0.439, 0.455 | 0.490, 0.502 | 0.757, 0.657 |
+
+### 2.55 Layout faults on the redrawn midpoints
+
+The new midpoint tracks shifted the lines of layout/core.tcl, so both layout fault patches were cut again at the new line numbers with the same changes. On patched scratch copies of the drawing of commit c027599 `signoff run signoff/bunta_core.toml --only drc,lvs` passed. unmirrored_inn gave 23.57 dB of cmrr at tt without mismatch samples (`signoff sim signoff/bunta.toml cmrr --corner tt --samples 0`), with 109 fF more on inn and 186 fF more on fbn than on inp and fbp. inn_dummies_on_strap gave 28.1 fF of wiring_symmetry at tt, and 24.5 to 31.8 fF over the corners in the fault check of `make layout`.
 
 ## 3 Slope table
 
@@ -374,4 +422,13 @@ The densest metal is the input pair's row bus at the drain riser, 0.82 mA/µm ag
 
 ## 7 Resistance of the core's wires
 
-CI extracts capacitance only. One extraction with resistance (`parasitics = "rc"`) of the drawn core was run outside CI at commit 4312327, with `signoff sim` of a scratch copy of signoff/bunta.toml at ss_hot, without mismatch samples. It gave 115.45 MHz and 79.19 dBΩ against 117.41 MHz and 79.24 dBΩ from capacitance alone, so the wires' resistance takes 1.7 % of the bandwidth and 0.05 dB of the transimpedance. The trimmed reading moved from 82.75 to 82.62 µA. The same run on the core of commit 6da684d, with the first feedback segments, gave −1.8 % and −0.04 dB.
+CI extracts capacitance only. The drawn core of commit c027599 was extracted once with resistance outside CI and run through the ac and noise benches at ss_hot without mismatch samples. The command was `signoff sim signoff/bunta_rc.toml BENCH --corner ss_hot --samples 0` on a scratch copy of signoff/bunta.toml, named bunta_rc.toml, whose core cell has `parasitics = "rc"`. The same commands on signoff/bunta.toml give the figures from capacitance alone. Both are listed below.
+
+| Figure | Capacitance only | With resistance | Change |
+|---|---|---|---|
+| Bandwidth (MHz) | 117.65 | 115.62 | −1.7 % |
+| Transimpedance (dBΩ) | 79.24 | 79.20 | −0.04 dB |
+| Input noise, 10 kHz to 100 MHz (nA rms) | 43.14 | 43.60 | +1.08 % |
+| Trimmed reading (µA) | 82.76 | 82.63 | −0.15 % |
+
+The wires' resistance raises the noise by more than 1 %. The rise was not taken apart by device. If the filtered noise of the sensitivity rises alike, the sensitivity loses about 0.05 dB, against the 0.25 dB by which the extracted core meets its stretch limit at ff_hot. The model bench was not run with resistance. The earlier records were −1.7 % and −0.05 dB at commit 4312327 and −1.8 % and −0.04 dB with the first feedback segments at 6da684d, both without noise.
