@@ -21,6 +21,9 @@ module eye_tb;
 
     localparam integer TAIL         = 32;
 
+    // 0 leaves the model's noise out, for tests of the eye itself
+    parameter  integer NOISE        = 1;
+
     localparam integer SETTLE_BITS  = 127;
     localparam integer TRACE_STRIDE = (STEPS_PER_UI + 159) / 160;
 
@@ -28,7 +31,7 @@ module eye_tb;
     real outp, outn;
     real filtered;
 
-    bunta #(`BUNTA_PARAMS, .STEP_PS(STEP_PS), .NOISE(1)) dut (
+    bunta #(`BUNTA_PARAMS, .STEP_PS(STEP_PS), .NOISE(NOISE)) dut (
         .inp(inp), .inn(inn), .outp(outp), .outn(outn));
 
     reference_receiver #(.STEP_PS(STEP_PS)) receiver (

@@ -30,7 +30,13 @@ module reference_receiver_tb;
         magnitude = $sqrt(re * re + im * im);
     endfunction
 
-    real    dc_gain, low, high, middle, f3db, error_pct;
+    // Attenuation at twice and four times the corner, worked out from
+    // the delay-normalised poles of the fourth-order Bessel-Thomson
+    // response.
+    localparam real ATTENUATION_2_DB = -13.405;
+    localparam real ATTENUATION_4_DB = -34.434;
+
+    real    dc_gain, low, high, middle, f3db, error_pct, at_2_db, at_4_db;
     integer k, iteration, failures;
     string  reasons;
 
@@ -64,6 +70,9 @@ module reference_receiver_tb;
         f3db      = 0.5 * (low + high);
         error_pct = 100.0 * (f3db - F3DB_HZ) / F3DB_HZ;
 
+        at_2_db = 20.0 * $log10(magnitude(2.0 * F3DB_HZ) / dc_gain);
+        at_4_db = 20.0 * $log10(magnitude(4.0 * F3DB_HZ) / dc_gain);
+
         if (!($abs(dc_gain - 1.0) < 1.0e-3)) begin
             failures = failures + 1;
             reasons  = {reasons, $sformatf(" DC gain %g is not unity", dc_gain)};
@@ -74,9 +83,22 @@ module reference_receiver_tb;
                                            f3db, error_pct, F3DB_HZ)};
         end
 
+        if (!($abs(at_2_db - ATTENUATION_2_DB) < 0.05)) begin
+            failures = failures + 1;
+            reasons  = {reasons, $sformatf(" %.3f dB at twice the corner, not %.3f dB",
+                                           at_2_db, ATTENUATION_2_DB)};
+        end
+        if (!($abs(at_4_db - ATTENUATION_4_DB) < 0.05)) begin
+            failures = failures + 1;
+            reasons  = {reasons, $sformatf(" %.3f dB at four times the corner, not %.3f dB",
+                                           at_4_db, ATTENUATION_4_DB)};
+        end
+
         $display("dc_gain = %e", dc_gain);
         $display("f3db_hz = %e", f3db);
         $display("error_pct = %e", error_pct);
+        $display("attenuation_2x_db = %.4f", at_2_db);
+        $display("attenuation_4x_db = %.4f", at_4_db);
         if (failures == 0) begin
             $display("PASS");
             $finish;

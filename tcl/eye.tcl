@@ -9,24 +9,38 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval eye {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    variable corners      {tt ss_cold ss_hot ff_cold ff_hot}
-    variable bench_folder build/signoff/bunta.sim.model/spec/model
-    variable work_folder  build/eye
-    variable config       signoff/bunta.toml
+    # locked corners with the drawn core, crossings from the schematics
+    variable locked_config   signoff/bunta.toml
+    variable locked_list     signoff/bunta.limits.toml
+    variable crossing_config signoff/bunta_schematic.toml
+    variable crossing_list   signoff/common/crossings.toml
+    variable work_folder     build/eye
+
+    variable drawing      build/gds/bunta_core.gds
+    variable drawing_note build/gds/bunta_core.commit
 
     variable responsivity 0.3
     variable extinction   [expr {10.0 ** 0.6}]
     variable f3db_mhz     112.5
+    variable q_target     7.03
 
-    # Every run has its own fixed seed, so the record repeats exactly.
+    # Each level above the sensitivity has its own fixed seed. The search
+    # runs share the seed of the sensitivity level, so that between them
+    # only the light changes.
     variable levels       {0.0 1 3.0 2}
+    variable search_seed  1
+    variable search_steps 2
+    variable search_close 0.005
 
+    # 40 steps to the bit, 167 ps, against 160 before: at tt at the
+    # sensitivity level, 2e4 bits of seed 1 gave a measured Q of 6.777
+    # against 6.792, inside the spread of the record, in a third of the
+    # time.
     variable bits         100000
     variable trace_bits   300
-    variable steps_per_ui 160
-    variable phase_steps  2
+    variable steps_per_ui 40
+    variable phase_steps  1
     variable jobs         4
-    variable tolerance    0.10
 
     variable figure_names {sensitivity_dbm sigma_filtered_na zt_filtered_ohm}
     variable eye_names {
@@ -37,13 +51,108 @@ namespace eval eye {
 }
 
 # ----------------------------------------------------------------------
-# Model bench results
+# Corners
 # ----------------------------------------------------------------------
 
-proc eye::bench_files {folder corner} {
-    set dir [file join $folder $corner]
-    return [list [file join $dir bunta_params.svh] [file join $dir model_figures.txt]]
+# names of the [[corner]] tables of a TOML file, in their order
+proc eye::corner_names {path} {
+    set names {}
+    set inside 0
+    foreach line [split [measure::read_file $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set inside [expr {$line eq {[[corner]]}}]
+        } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            lappend names $name
+            set inside 0
+        }
+    }
+    if {[llength $names] == 0} {
+        error "no corners in '$path'"
+    }
+    return $names
 }
+
+# The corner of the highest sensitivity level is the worst one. On a tie
+# the first listed wins.
+proc eye::worst_corner {figures corners} {
+    if {[llength $corners] == 0} {
+        error "no corners to pick from"
+    }
+    set worst [lindex $corners 0]
+    foreach corner $corners {
+        if {![dict exists $figures $corner sensitivity_dbm]} {
+            error "no sensitivity for $corner"
+        }
+        if {[dict get $figures $corner sensitivity_dbm] > [dict get $figures $worst sensitivity_dbm]} {
+            set worst $corner
+        }
+    }
+    return $worst
+}
+
+# ----------------------------------------------------------------------
+# Drawing of the core
+# ----------------------------------------------------------------------
+
+proc eye::read_note {path} {
+    set note [dict create]
+    foreach line [split [measure::read_file $path] \n] {
+        if {[regexp {^\s*(commit|layout_changed)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set note $name $value
+        }
+    }
+    foreach name {commit layout_changed} {
+        if {![dict exists $note $name]} {
+            error "'$path' names no $name"
+        }
+    }
+    return $note
+}
+
+# Returns why the drawing cannot be used, or nothing when it is as new as
+# layout/. It is too old when the last commit that touched layout/ is not
+# an ancestor of the commit it was drawn from, or when a file in layout/
+# was changed after it was written.
+proc eye::drawing_problem {root gds note_path} {
+    if {![file isfile $gds] || [file size $gds] == 0} {
+        return "there is no drawing in $gds"
+    }
+    if {![file isfile $note_path]} {
+        return "$note_path does not say which commit $gds was drawn from"
+    }
+    set note [read_note $note_path]
+
+    set folders [list [file join $root layout]]
+    while {[llength $folders] > 0} {
+        set folder  [lindex $folders 0]
+        set folders [lrange $folders 1 end]
+        lappend folders {*}[glob -nocomplain -directory $folder -types d *]
+        foreach path [glob -nocomplain -directory $folder -types f *] {
+            if {[file mtime $path] > [file mtime $gds]} {
+                return "[file tail $path] in layout/ is newer than $gds"
+            }
+        }
+    }
+
+    if {[catch {exec git -C $root rev-parse --verify -q HEAD}]} {
+        return ""
+    }
+    set drawn [dict get $note commit]
+    if {![regexp {^[0-9a-f]{40}$} $drawn]} {
+        return "$gds was drawn outside a git work tree"
+    }
+    set last [exec git -C $root log -1 --format=%H -- layout]
+    if {$last ne "" && [catch {exec git -C $root merge-base --is-ancestor $last $drawn}]} {
+        return "$gds was drawn from commit [string range $drawn 0 6], older than\
+            the last change to layout/ in commit [string range $last 0 6]"
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------
+# Model bench results
+# ----------------------------------------------------------------------
 
 proc eye::have_files {files} {
     foreach path $files {
@@ -54,46 +163,26 @@ proc eye::have_files {files} {
     return 1
 }
 
-proc eye::results {folder corner may_run} {
-    variable root
-    variable config
+proc eye::read_figures {folder what} {
     variable figure_names
-    variable work_folder
-
-    # The bench always runs afresh, so that no figure of an older circuit
-    # can reach the record.
-    set files [bench_files $folder $corner]
-    if {$may_run} {
-        foreach path $files {
-            file delete $path
-        }
-        puts "eye: running the model bench at $corner"
-        if {[catch {exec signoff sim $config model --corner $corner >@ stdout 2>@ stderr} message]} {
-            error "model bench at $corner failed: $message"
-        }
-        if {![have_files $files]} {
-            error "model bench at $corner wrote no [join $files { or }]"
-        }
-
-        # signoff empties the bench's folder before its next run
-        set kept [file join $root $work_folder $corner model]
-        file delete -force $kept
-        file mkdir $kept
-        foreach path $files {
-            file copy $path $kept
-        }
-        set files [bench_files [file join $root $work_folder] [file join $corner model]]
-    } elseif {![have_files $files]} {
-        error "model results for $corner are missing: [join $files {, }]"
+    set params  [file join $folder bunta_params.svh]
+    set figures_path [file join $folder model_figures.txt]
+    if {![have_files [list $params $figures_path]]} {
+        error "model results for $what are missing in $folder"
     }
-
-    lassign $files params figures_path
-    set channel [open $figures_path r]
-    set text [read $channel]
-    close $channel
-    set figures [measure::text_figures $text $figure_names $figures_path]
+    set figures [measure::text_figures [measure::read_file $figures_path] $figure_names $figures_path]
     dict set figures params [file normalize $params]
     return $figures
+}
+
+# signoff names the run folder after the corner, and after the supply
+# and temperature where they are set apart from it.
+proc eye::run_folder {out corner} {
+    set found [glob -nocomplain -types d [file join $out spec model *]]
+    if {[llength $found] != 1} {
+        error "the model bench at $corner left [llength $found] run folders in $out"
+    }
+    return [lindex $found 0]
 }
 
 # ----------------------------------------------------------------------
@@ -114,6 +203,48 @@ proc eye::currents {dbm} {
 # the sensitivity level gives its Q by construction.
 proc eye::estimate {i1 i0 sigma_na} {
     return [expr {($i1 - $i0) / (2.0 * $sigma_na * 1.0e-9)}]
+}
+
+# Next level of the search, by a secant on log Q against dBm through the
+# two runs whose Q lies nearest the target. points holds {dBm Q} pairs.
+proc eye::next_level {points target} {
+    if {[llength $points] < 2} {
+        error "the search needs two runs, got [llength $points]"
+    }
+    set ranked {}
+    foreach point $points {
+        lassign $point dbm q
+        if {!($q > 0.0)} {
+            error "measured Q of $q at $dbm dBm"
+        }
+        lappend ranked [list [expr {abs(log($q / $target))}] $dbm $q]
+    }
+    set ranked [lsort -real -index 0 $ranked]
+    lassign [lrange [lindex $ranked 0] 1 2] x0 q0
+    lassign [lrange [lindex $ranked 1] 1 2] x1 q1
+    if {$x0 == $x1} {
+        error "the two nearest runs share the level $x0 dBm"
+    }
+    set slope [expr {(log($q1) - log($q0)) / ($x1 - $x0)}]
+    if {!($slope > 0.0)} {
+        error [format "measured Q does not rise with the light (%.4g at %.3f dBm, %.4g at %.3f dBm)" \
+            $q0 $x0 $q1 $x1]
+    }
+    return [expr {$x0 + (log($target) - log($q0)) / $slope}]
+}
+
+# the run whose measured Q lies nearest the target
+proc eye::nearest_run {points target} {
+    set best ""
+    foreach point $points {
+        lassign $point dbm q
+        set distance [expr {abs(log($q / $target))}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $point
+            set best_distance $distance
+        }
+    }
+    return $best
 }
 
 # ----------------------------------------------------------------------
@@ -143,59 +274,231 @@ proc eye::self_check {corner params folder} {
     }
 }
 
-# Runs are started as pipes, at most jobs at a time, and each one's
-# output is kept whole for the figures.
-proc eye::run_all {runs} {
-    variable jobs
-    variable output
-    variable finished
-    variable status
+# ----------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------
+# Every run is a pipe, at most jobs at a time. A finished run hands its
+# whole output to its callback, which may queue more runs. After a
+# failure nothing new is started, and the runs under way are waited for.
 
-    array unset output
-    array unset status
-    set waiting  [dict keys $runs]
-    set running  0
-    set finished 0
-    while {$finished < [dict size $runs]} {
-        while {$running < $jobs && [llength $waiting] > 0} {
-            set key     [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set channel [open "|[dict get $runs $key] 2>@1" r]
-            fconfigure $channel -blocking 0
-            set output($key) ""
-            fileevent $channel readable [list eye::collect $key $channel]
-            incr running
-        }
-        set before $finished
-        vwait ::eye::finished
-        incr running [expr {$before - $finished}]
-    }
-
-    set failed {}
-    foreach key [dict keys $runs] {
-        if {$status($key) ne ""} {
-            lappend failed "$key: $status($key)"
-        }
-    }
-    if {[llength $failed] > 0} {
-        error "eye runs failed: [join $failed {; }]"
-    }
-    return [array get output]
+namespace eval eye {
+    variable queue   {}
+    variable running 0
+    variable failed  {}
+    variable changed 0
 }
 
-proc eye::collect {key channel} {
-    variable output
-    variable finished
-    variable status
-    append output($key) [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        set status($key) ""
-        if {[catch {close $channel} message]} {
-            set status($key) $message
-        }
-        incr finished
+proc eye::submit {key command callback {first 0}} {
+    variable queue
+    set job [list $key $command $callback]
+    if {$first} {
+        set queue [linsert $queue 0 $job]
+    } else {
+        lappend queue $job
     }
+    pump
+}
+
+proc eye::pump {} {
+    variable queue
+    variable running
+    variable jobs
+    variable failed
+    while {$running < $jobs && [llength $queue] > 0 && [llength $failed] == 0} {
+        lassign [lindex $queue 0] key command callback
+        set queue [lrange $queue 1 end]
+        set channel [open "|$command 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list eye::collect $key $channel $callback ""]
+        incr running
+    }
+}
+
+proc eye::collect {key channel callback text} {
+    variable running
+    variable failed
+    variable changed
+    append text [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list eye::collect $key $channel $callback $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    incr running -1
+    if {$status} {
+        lappend failed "$key: [string trim $message]"
+    } elseif {[llength $failed] == 0 && [catch {{*}$callback $key $text} message]} {
+        lappend failed "$key: $message"
+    }
+    incr changed
+    pump
+}
+
+proc eye::wait_all {} {
+    variable queue
+    variable running
+    variable failed
+    while {$running > 0 || ([llength $queue] > 0 && [llength $failed] == 0)} {
+        vwait ::eye::changed
+    }
+    if {[llength $failed] > 0} {
+        error "runs failed: [join $failed {; }]"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+# state holds, for each corner, its figures and its group (locked or
+# crossing), and for each corner with records its search points. rows
+# holds one dict for every eye run.
+
+namespace eval eye {
+    variable state     {}
+    variable rows      {}
+    variable waiting   {}
+    variable chosen    {}
+}
+
+proc eye::bench_run {group config corner} {
+    variable root
+    variable work_folder
+    variable waiting
+    set out [file join $root $work_folder bench $corner]
+    dict set waiting $group [linsert [dict get $waiting $group] end $corner]
+    submit $corner [list signoff sim $config model --corner $corner --out $out] \
+        [list eye::bench_done $group $out]
+}
+
+proc eye::bench_done {group out corner text} {
+    variable root
+    variable work_folder
+    variable state
+    variable waiting
+    file mkdir [file join $root $work_folder]
+    measure::write_file [file join $root $work_folder bench $corner.log] $text
+    set folder [run_folder $out $corner]
+    dict set state $corner [dict merge [read_figures $folder "$corner"] [list group $group]]
+    puts "eye: model bench done at $corner"
+
+    set left [lsearch -all -inline -not -exact [dict get $waiting $group] $corner]
+    dict set waiting $group $left
+    if {[llength $left] == 0} {
+        group_done $group
+    }
+}
+
+# Once every corner of a group is in, its worst corner (and tt among the
+# locked ones) gets its records.
+proc eye::group_done {group} {
+    variable state
+    variable chosen
+    set corners {}
+    dict for {corner entry} $state {
+        if {[dict get $entry group] eq $group} {
+            lappend corners $corner
+        }
+    }
+    set worst [worst_corner $state $corners]
+    dict set chosen $group $worst
+    if {$group eq "locked"} {
+        start_records tt
+        if {$worst ne "tt"} {
+            start_records $worst
+        }
+    } else {
+        start_records $worst
+    }
+}
+
+proc eye::start_records {corner} {
+    variable root
+    variable work_folder
+    variable state
+    variable levels
+    variable steps_per_ui
+    variable phase_steps
+
+    set params [dict get $state $corner params]
+    set work   [file join $root $work_folder $corner]
+    file delete -force $work
+    file mkdir $work
+    self_check $corner $params $work
+    set image [file join $work eye_tb.vvp]
+    compile $params $image eye_tb {section.sv eye_tb.sv bunta.sv reference_receiver.sv} \
+        [list -P eye_tb.STEPS_PER_UI=$steps_per_ui -P eye_tb.PHASE_STEPS=$phase_steps]
+    dict set state $corner image $image
+    dict set state $corner points {}
+    dict set state $corner steps 0
+
+    set sensitivity [dict get $state $corner sensitivity_dbm]
+    foreach {above seed} $levels {
+        record_run $corner [expr {$sensitivity + $above}] $seed level \
+            [expr {$corner eq "tt" && $above == 0.0}]
+    }
+}
+
+proc eye::record_run {corner dbm seed purpose {trace 0}} {
+    variable root
+    variable work_folder
+    variable state
+    variable bits
+    variable trace_bits
+
+    lassign [currents $dbm] i1 i0
+    set work [file join $root $work_folder $corner]
+    set command [list vvp -n [dict get $state $corner image] +i1=[format %.6e $i1] \
+                     +i0=[format %.6e $i0] +bits=$bits +seed=$seed]
+    if {$trace} {
+        lappend command +trace=[file join $work trace.txt] +tracebits=$trace_bits
+    }
+    set plan [list corner $corner dbm $dbm i1 $i1 i0 $i0 seed $seed purpose $purpose]
+    submit "$corner [format %.3f $dbm]" $command [list eye::record_done $plan] 1
+}
+
+proc eye::record_done {plan key text} {
+    variable root
+    variable work_folder
+    variable state
+    variable rows
+    variable eye_names
+    variable q_target
+    variable search_seed
+    variable search_steps
+    variable search_close
+
+    set corner [dict get $plan corner]
+    set work [file join $root $work_folder $corner]
+    measure::write_file [file join $work "eye_[format %.3f [dict get $plan dbm]].log"] $text
+    set row [dict merge $plan [measure::text_figures $text $eye_names "eye_tb at $key"]]
+    foreach name {bits bit_errors bit_errors_complete phases} {
+        dict set row $name [expr {int([dict get $row $name])}]
+    }
+    dict set row group [dict get $state $corner group]
+    dict set row sensitivity_dbm [dict get $state $corner sensitivity_dbm]
+    dict set row q_estimated [estimate [dict get $row i1] [dict get $row i0] \
+                                  [dict get $state $corner sigma_filtered_na]]
+    lappend rows $row
+    puts [format "eye: %-22s %7.3f dBm  Q estimated %.2f  measured %.3f  errors %d" \
+              $corner [dict get $row dbm] [dict get $row q_estimated] \
+              [dict get $row q_measured] [dict get $row bit_errors]]
+
+    # The search steps once both first levels are in, and after each of
+    # its own runs until one lies close enough or the steps run out.
+    set points [dict get $state $corner points]
+    lappend points [list [dict get $row dbm] [dict get $row q_measured]]
+    dict set state $corner points $points
+    set steps [dict get $state $corner steps]
+    if {[llength $points] < 2} {
+        return
+    }
+    set nearest [nearest_run $points $q_target]
+    if {$steps >= $search_steps || abs([lindex $nearest 1] / $q_target - 1.0) <= $search_close} {
+        return
+    }
+    dict set state $corner steps [expr {$steps + 1}]
+    record_run $corner [next_level $points $q_target] $search_seed search
 }
 
 # ----------------------------------------------------------------------
@@ -206,53 +509,41 @@ proc eye::format_level {dbm} {
     return [format %.2f $dbm]
 }
 
-proc eye::shortfall_sentence {row} {
-    dict with row {
-        set oma_v     [expr {($i1 - $i0) * $zt_filtered_ohm}]
-        set opening_v [expr {$mean1_v - $mean0_v}]
-        set noise_v   [expr {$sigma1_v + $sigma0_v}]
-        set assumed_v [expr {2.0 * $sigma_filtered_na * 1.0e-9 * $zt_filtered_ohm}]
-        set change    [expr {100.0 * ($q_measured / $q_estimated - 1.0)}]
-        set opening   [expr {100.0 * $opening_v / $oma_v}]
-        set noise     [expr {100.0 * $noise_v / $assumed_v}]
-
-        set text [format "At %s and %s dBm the measured Q of %.2f is %.0f %% %s the estimate of %.2f." \
-            $corner [format_level $dbm] $q_measured [expr {abs($change)}] \
-            [expr {$change < 0 ? "below" : "above"}] $q_estimated]
-        if {$opening < 99.0} {
-            append text [format " The mean opening, %.2f mV, is %.0f %% of the OMA times the filtered\
-midband transimpedance (%.2f mV), so intersymbol interference from the finite bandwidth of\
-the model and the filter takes %.0f %% of it." \
-                [expr {1.0e3 * $opening_v}] $opening [expr {1.0e3 * $oma_v}] [expr {100.0 - $opening}]]
-        } else {
-            append text [format " The mean opening, %.2f mV, is %.0f %% of the OMA times the filtered\
-midband transimpedance (%.2f mV), so intersymbol interference does not account for it." \
-                [expr {1.0e3 * $opening_v}] $opening [expr {1.0e3 * $oma_v}]]
-        }
-        append text [format " The noise σ1 + σ0 at the best phase is %.3f mV, %.0f %% of the %.3f mV\
-that the estimate takes from the filtered σ of the model bench." \
-            [expr {1.0e3 * $noise_v}] $noise [expr {1.0e3 * $assumed_v}]]
-        return $text
-    }
-}
-
 # The record names the commit that its circuit and model came from, and
-# says so when the work tree differed from it.
-proc eye::source_sentence {} {
+# says so when the work tree differed from it, and the commit that the
+# drawn core came from.
+proc eye::source_sentence {drawing} {
     variable root
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        return "This record was made on $date outside a git work tree."
+        set text "This record was made on $date outside a git work tree."
+    } else {
+        set changed [exec git -C $root status --porcelain -- spice layout model benches tcl signoff]
+        if {[string trim $changed] eq ""} {
+            set text "This record was made on $date from the circuit and model of commit $commit."
+        } else {
+            set files {}
+            foreach line [split [string trim $changed] \n] {
+                lappend files [lindex $line end]
+            }
+            set text "This record was made on $date from commit $commit with these files changed or added: [join $files {, }]."
+        }
     }
-    set changed [exec git -C $root status --porcelain -- spice layout model benches tcl signoff]
-    if {[string trim $changed] eq ""} {
-        return "This record was made on $date from the circuit and model of commit $commit."
+    if {$drawing eq ""} {
+        return $text
     }
-    set files {}
-    foreach line [split [string trim $changed] \n] {
-        lappend files [lindex $line end]
+    set drawn [dict get $drawing commit]
+    if {[regexp {^[0-9a-f]{40}$} $drawn]} {
+        append text " The core was drawn from the layout of commit [string range $drawn 0 6]"
+        if {[dict get $drawing layout_changed]} {
+            append text ", with changes to layout/ that were not committed."
+        } else {
+            append text "."
+        }
+    } else {
+        append text " The core was drawn outside a git work tree."
     }
-    return "This record was made on $date from commit $commit with these files changed or added: [join $files {, }]."
+    return $text
 }
 
 # 1e-05 as 1e-5
@@ -260,17 +551,31 @@ proc eye::exponent {value} {
     return [regsub {e([-+])0*([0-9])} [format %.0e $value] {e\1\2}]
 }
 
-proc eye::record {rows worst step_ps phases} {
-    variable tolerance
+proc eye::by_level {a b} {
+    return [expr {[dict get $a dbm] < [dict get $b dbm] ? -1 : 1}]
+}
+
+proc eye::group_name {group} {
+    return [expr {$group eq "locked" ? "drawn core" : "schematic"}]
+}
+
+proc eye::record {rows chosen state step_ps phases drawing} {
     variable f3db_mhz
     variable steps_per_ui
     variable bits
+    variable q_target
 
-    if {$worst eq "tt"} {
-        set which "at tt, which is also the corner of the worst sensitivity,"
+    set worst_locked   [dict get $chosen locked]
+    set worst_crossing [dict get $chosen crossing]
+    set corners [list tt]
+    if {$worst_locked ne "tt"} {
+        lappend corners $worst_locked
+        set which "at tt, at $worst_locked, the locked corner of the worst sensitivity,"
     } else {
-        set which "at tt and at $worst, the corner of the worst sensitivity,"
+        set which "at tt, which is also the locked corner of the worst sensitivity,"
     }
+    lappend corners $worst_crossing
+    append which " and at $worst_crossing, the crossing of the worst sensitivity,"
 
     set lines {}
     lappend lines "<!-- Generated by `make eye` from tcl/eye.tcl. Do not edit; run `make eye` again. -->" ""
@@ -278,7 +583,10 @@ proc eye::record {rows worst step_ps phases} {
     lappend lines [join [list \
         "A PRBS7 record at 150 Mb/s ran through the model and the fourth-order Bessel-Thomson reference receiver at $f3db_mhz MHz,\
 with seeded noise of the model bench's densities,\
-$which each at the sensitivity level and 3 dB above it, with the parameters and figures of the model bench at that corner." \
+$which with the parameters and figures of the model bench at that corner." \
+        "The locked corners were run with the drawn core extracted and the crossings from the schematics." \
+        "Each corner was recorded at its sensitivity level and 3 dB above it,\
+and then at the levels of a secant search in dB on the measured Q for Q = $q_target." \
         "The model stepped at [format %.3f $step_ps] ps, $steps_per_ui steps to the bit,\
 and the sampling point was scanned over $phases phases across two bits after the bit's start." \
         "The estimated Q is the OMA over twice the filtered input noise σ of the model bench,\
@@ -292,42 +600,73 @@ and the bits are decided at the midpoint of the two means."] " "] ""
         "A record of $bits bits can show a bit error ratio down to about [exponent [expr {1.0 / $bits}]],\
 one error in the record." \
         "The 1e-12 of the sensitivity lies far beyond that reach.\
-It is not counted but inferred from the measured Q, through the Gaussian tail at which Q = 7.03 gives 1e-12,\
+It is not counted but inferred from the measured Q, through the Gaussian tail at which Q = $q_target gives 1e-12,\
 and it holds only as far as the spread of the samples at the decision is Gaussian."] " "] ""
 
-    lappend lines [source_sentence] ""
+    lappend lines [source_sentence $drawing] ""
 
-    lappend lines "| Corner | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors | Bits | Seed |"
-    lappend lines "|---|---:|---:|---:|---:|---:|---:|---:|---:|"
-    foreach row $rows {
-        dict with row {
-            set errors $bit_errors
-            if {!$bit_errors_complete} {
-                set errors "at least $bit_errors"
+    # levels for the target Q
+    lappend lines "The level at which the measured Q reaches $q_target is given below for each corner,\
+with its loss against the sensitivity level of the σ estimate."
+    lappend lines ""
+    lappend lines "| Corner | Circuit | Sensitivity (dBm) | Level for Q = $q_target (dBm) | Loss (dB) | Measured Q there |"
+    lappend lines "|---|---|---:|---:|---:|---:|"
+    set losses {}
+    foreach corner $corners {
+        set points [dict get $state $corner points]
+        lassign [nearest_run $points $q_target] level q
+        set sensitivity [dict get $state $corner sensitivity_dbm]
+        set loss [expr {$level - $sensitivity}]
+        lappend losses [list $corner $loss $level]
+        lappend lines [format "| %s | %s | %s | %s | %.2f | %.3f |" $corner \
+            [group_name [dict get $state $corner group]] [format_level $sensitivity] \
+            [format_level $level] $loss $q]
+    }
+    lappend lines ""
+    set largest [lindex [lsort -real -decreasing -index 1 $losses] 0]
+    set parts {}
+    foreach entry $losses {
+        lappend parts [format "%.2f dB at %s" [lindex $entry 1] [lindex $entry 0]]
+    }
+    lappend lines [format "The measured loss is %s and %s. A positive loss means that the σ estimate\
+of the sensitivity is optimistic by that much. The estimate leaves out the intersymbol interference\
+of the model and the reference receiver, which the measured Q holds.\
+The largest loss, at %s, puts the level for Q = %s at %s dBm." \
+        [join [lrange $parts 0 end-1] ", "] [lindex $parts end] [lindex $largest 0] $q_target \
+        [format_level [lindex $largest 2]]] ""
+
+    # every run
+    lappend lines "Every run is listed below."
+    lappend lines ""
+    lappend lines "| Corner | Run | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors | Bits | Seed |"
+    lappend lines "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"
+    foreach corner $corners {
+        set levels {}
+        set search {}
+        foreach row $rows {
+            if {[dict get $row corner] ne $corner} {
+                continue
             }
-            lappend lines [format "| %s | %s | %.2f | %.2f | %.2f | %.3f | %s | %d | %d |" \
-                $corner [format_level $dbm] $q_estimated $q_measured $eye_height_mv \
-                $eye_width_ui $errors $bits $seed]
+            if {[dict get $row purpose] eq "search"} {
+                lappend search $row
+            } else {
+                lappend levels $row
+            }
+        }
+        foreach row [concat [lsort -command eye::by_level $levels] $search] {
+            dict with row {
+                set errors $bit_errors
+                if {!$bit_errors_complete} {
+                    set errors "at least $bit_errors"
+                }
+                set run [expr {$purpose eq "search" ? "search" : [format "%+.0f dB" [expr {$dbm - $sensitivity_dbm}]]}]
+                lappend lines [format "| %s | %s | %.3f | %.2f | %.3f | %.2f | %.3f | %s | %d | %d |" \
+                    $corner $run $dbm $q_estimated $q_measured $eye_height_mv \
+                    $eye_width_ui $errors $bits $seed]
+            }
         }
     }
     lappend lines ""
-
-    set notes {}
-    foreach row $rows {
-        if {abs([dict get $row q_measured] / [dict get $row q_estimated] - 1.0) > $tolerance} {
-            lappend notes [shortfall_sentence $row]
-        }
-    }
-    set largest 0.0
-    foreach row $rows {
-        set largest [expr {max($largest, abs([dict get $row q_measured] / [dict get $row q_estimated] - 1.0))}]
-    }
-    if {[llength $notes] > 0} {
-        lappend lines [join $notes " "] ""
-    } else {
-        lappend lines [format "Every measured Q lies within %.1f %% of its estimate, inside the %.0f %% that the record allows." \
-            [expr {100.0 * $largest}] [expr {100.0 * $tolerance}]] ""
-    }
     lappend lines {![Eye at tt at the sensitivity level](eye.png)} ""
     return [join $lines \n]
 }
@@ -357,27 +696,29 @@ proc eye::plot {trace png title} {
 
 proc eye::main {arguments} {
     variable root
-    variable corners
-    variable bench_folder
+    variable locked_config
+    variable locked_list
+    variable crossing_config
+    variable crossing_list
     variable work_folder
-    variable levels
+    variable drawing
+    variable drawing_note
     variable bits
-    variable trace_bits
-    variable steps_per_ui
-    variable phase_steps
     variable jobs
-    variable eye_names
+    variable state
+    variable rows
+    variable waiting
+    variable chosen
 
     # -results DIR reads CORNER/bunta_params.svh and model_figures.txt
-    # under DIR instead of the model bench's folder, and fails where they
-    # are missing rather than running the bench, for hand-written test
-    # figures. -out DIR writes eye_record.md and eye.png there, not in doc.
-    set folder  [file join $root $bench_folder]
+    # under DIR for every corner instead of running the model bench, and
+    # fails where they are missing, for hand-written test figures. -out DIR
+    # writes eye_record.md and eye.png there, not in doc.
+    set results ""
     set out     [file join $root doc]
-    set may_run 1
     foreach {option value} $arguments {
         switch -- $option {
-            -results { set folder [file normalize $value]; set may_run 0 }
+            -results { set results [file normalize $value] }
             -out     { set out [file normalize $value] }
             -bits    { set bits [expr {int([measure::number $value "-bits"])}] }
             -jobs    { set jobs [expr {int([measure::number $value "-jobs"])}] }
@@ -388,77 +729,60 @@ proc eye::main {arguments} {
         error "usage: tclsh tcl/eye.tcl ?-results DIR? ?-out DIR? ?-bits N? ?-jobs N?"
     }
 
-    # corner of the worst sensitivity
-    set figures [dict create]
-    foreach corner $corners {
-        dict set figures $corner [results $folder $corner $may_run]
-    }
-    set worst tt
-    foreach corner $corners {
-        if {[dict get $figures $corner sensitivity_dbm] > [dict get $figures $worst sensitivity_dbm]} {
-            set worst $corner
+    set groups [dict create \
+        locked   [list $locked_config   [corner_names [file join $root $locked_list]]] \
+        crossing [list $crossing_config [corner_names [file join $root $crossing_list]]]]
+    set state   [dict create]
+    set rows    {}
+    set chosen  [dict create]
+    set waiting [dict create locked {} crossing {}]
+
+    # The model benches of the locked corners simulate the drawn core, which
+    # must be as new as layout/.
+    set note ""
+    if {$results eq ""} {
+        set gds [file join $root $drawing]
+        set note_path [file join $root $drawing_note]
+        set problem [drawing_problem $root $gds $note_path]
+        if {$problem ne ""} {
+            error "$problem; run make draw first"
         }
-    }
-    set chosen [lsort -unique [list tt $worst]]
-    set chosen [concat tt [lsearch -all -inline -not -exact $chosen tt]]
-
-    # compile and self-check
-    set runs [dict create]
-    foreach corner $chosen {
-        set params [dict get $figures $corner params]
-        set work   [file join $root $work_folder $corner]
-        file mkdir $work
-        self_check $corner $params $work
-        set image [file join $work eye_tb.vvp]
-        compile $params $image eye_tb {section.sv eye_tb.sv bunta.sv reference_receiver.sv} \
-            [list -P eye_tb.STEPS_PER_UI=$steps_per_ui -P eye_tb.PHASE_STEPS=$phase_steps]
-
-        foreach {above seed} $levels {
-            set dbm [expr {[dict get $figures $corner sensitivity_dbm] + $above}]
-            lassign [currents $dbm] i1 i0
-            set command [list vvp -n $image +i1=[format %.6e $i1] +i0=[format %.6e $i0] \
-                             +bits=$bits +seed=$seed]
-            if {$corner eq "tt" && $above == 0.0} {
-                lappend command +trace=[file join $work trace.txt] +tracebits=$trace_bits
-            }
-            dict set runs "$corner $above" $command
-            dict set plan "$corner $above" [list corner $corner dbm $dbm i1 $i1 i0 $i0 seed $seed]
-        }
+        set note [read_note $note_path]
     }
 
-    puts "eye: [dict size $runs] runs of $bits bits, $jobs at a time"
     set started [clock seconds]
-    set outputs [run_all $runs]
-    puts "eye: runs took [expr {[clock seconds] - $started}] s"
-
-    # rows
-    set rows {}
-    foreach key [dict keys $runs] {
-        set text [dict get $outputs $key]
-        set work [file join $root $work_folder [lindex $key 0]]
-        measure::write_file [file join $work "eye_[lindex $key 1].log"] $text
-        set row [dict merge [dict get $plan $key] \
-                     [measure::text_figures $text $eye_names "eye_tb at $key"]]
-        foreach name {bits bit_errors bit_errors_complete phases} {
-            dict set row $name [expr {int([dict get $row $name])}]
+    if {$results eq ""} {
+        set count 0
+        dict for {group entry} $groups {
+            lassign $entry config corners
+            foreach corner $corners {
+                bench_run $group $config $corner
+                incr count
+            }
         }
-        set corner [dict get $row corner]
-        dict set row sigma_filtered_na [dict get $figures $corner sigma_filtered_na]
-        dict set row zt_filtered_ohm   [dict get $figures $corner zt_filtered_ohm]
-        dict set row q_estimated [estimate [dict get $row i1] [dict get $row i0] \
-                                      [dict get $row sigma_filtered_na]]
-        lappend rows $row
-        puts [format "eye: %-8s %7.2f dBm  Q estimated %.2f  measured %.2f  errors %d" \
-                  $corner [dict get $row dbm] [dict get $row q_estimated] \
-                  [dict get $row q_measured] [dict get $row bit_errors]]
+        puts "eye: model bench at $count corners, then the records of $bits bits, $jobs runs at a time"
+    } else {
+        dict for {group entry} $groups {
+            lassign $entry config corners
+            foreach corner $corners {
+                dict set state $corner [dict merge \
+                    [read_figures [file join $results $corner] $corner] [list group $group]]
+            }
+        }
+        dict for {group entry} $groups {
+            group_done $group
+        }
     }
+    wait_all
+    puts "eye: runs took [expr {[clock seconds] - $started}] s"
 
     file mkdir $out
     set first [lindex $rows 0]
     measure::write_file [file join $out eye_record.md] \
-        [record $rows $worst [dict get $first step_ps] [dict get $first phases]]
+        [record $rows $chosen $state [dict get $first step_ps] [dict get $first phases] $note]
+    set level [format_level [dict get $state tt sensitivity_dbm]]
     plot [file join $root $work_folder tt trace.txt] [file join $out eye.png] \
-        "BUNTA model at tt, [format_level [dict get $first dbm]] dBm, after the reference receiver"
+        "BUNTA model at tt, $level dBm, after the reference receiver"
     puts "eye: wrote [file join $out eye_record.md] and [file join $out eye.png]"
 }
 

@@ -244,6 +244,13 @@ proc measure::write_file {path text} {
     file rename -force $partial $path
 }
 
+proc measure::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc measure::read_slope_table {path} {
     if {![file isfile $path]} {
         error "slope table '$path' is missing"

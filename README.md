@@ -113,7 +113,7 @@ signoff/pending lists the four cells that are not drawn yet, bunta_follower, bun
 make sim CORNER=ss VDD=1.62 TEMP=125
 ```
 
-`make layout` draws the core into build/gds and runs `signoff run signoff/bunta_core.toml` (DRC, LVS, extraction, its bandwidth row and the wiring-symmetry row). `make pex CORNER=...` extracts the core and runs the ac, noise, loop and cmrr benches on the extracted core. `make draw` draws without sign-off, and `make layout-png` renders doc/layout_core.png.
+`make layout` draws the core into build/gds and runs `signoff run signoff/bunta_core.toml` (DRC, LVS, extraction, its bandwidth row and the wiring-symmetry row). `make pex CORNER=...` extracts the core and runs the ac, noise, loop and cmrr benches on the extracted core. `make draw` draws without sign-off and writes `build/gds/bunta_core.commit` beside the GDS, which names the commit that the drawing came from and whether `layout/` differed from it. `make layout-png` renders doc/layout_core.png.
 
 `make test` runs the tcltest cases in `tests/`, the model's testbenches, and then `signoff run` on every configuration in `signoff/`, side by side, printing each log whole at the end.
 
@@ -121,13 +121,13 @@ make sim CORNER=ss VDD=1.62 TEMP=125
 make test
 ```
 
-`make model` runs the model bench through `signoff sim` at one process, supply and temperature, with the core extracted. The bench trims the circuit, simulates its blocks, fits the real-number model `model/bunta.sv` to them, runs the model and its self-checking testbench in Icarus Verilog, and compares it with the whole circuit. The parameters are left in `build/model/CORNER/bunta_params.svh`, with the figures in `model_figures.txt` beside them. A testbench compiles the model with `iverilog -g2012 -I build/model/CORNER model/section.sv model/bunta.sv ...` and instantiates it as `bunta #(`BUNTA_PARAMS) dut (...)`.
+`make model` runs the model bench through `signoff sim` at one process, supply and temperature, with the core extracted. The bench trims the circuit, simulates its blocks, fits the real-number model `model/bunta.sv` to them, runs the model and its self-checking testbench in Icarus Verilog, and compares it with the whole circuit. Its five ngspice runs (transfers and noise, the two halves of the clipping sweep, and the two PRBS7 records) and its Icarus runs go side by side, each on one thread. The parameters are left in `build/model/CORNER/bunta_params.svh`, with the figures in `model_figures.txt` beside them, and both name the process corner, supply and temperature they were made at. A testbench compiles the model with `iverilog -g2012 -I build/model/CORNER model/section.sv model/bunta.sv ...` and instantiates it as `bunta #(`BUNTA_PARAMS) dut (...)`.
 
 ```
 make model CORNER=ss VDD=1.62 TEMP=125
 ```
 
-`make eye` runs the model bench at the five locked corners, then PRBS7 records of 10⁵ bits at 150 Mb/s through the model and the reference receiver at tt and at the corner of worst sensitivity, each at the sensitivity level and 3 dB above it, `EYE_JOBS` (4 by default) at a time. It writes `doc/eye_record.md` and `doc/eye.png`. A record of 10⁵ bits can show a bit error ratio down to about 1e-5, so the 1e-12 of the sensitivity is inferred from the measured Q. `make plots` runs the curve benches and draws `doc/plot_ac.png`, `doc/plot_bw_temp.png` and `doc/plot_noise.png` with gnuplot, together with the eye and the core layout. `make model-test` runs the model's testbenches on a hand-written parameter set, and `make test` runs it too.
+`make eye` draws the core and runs the model bench at the five locked corners with the drawn core and at the twelve crossings from the schematics. It then runs PRBS7 records of 10⁵ bits (`EYE_BITS`) at 150 Mb/s through the model and the reference receiver at tt, at the locked corner of the worst sensitivity and at the crossing of the worst sensitivity, each at the sensitivity level, 3 dB above it, and at the levels of a short search for the level at which the measured Q reaches 7.03. That level less the sensitivity is the loss of the σ estimate. Every run goes `EYE_JOBS` (4 by default) at a time. It writes `doc/eye_record.md`, which names the commits of the circuit and of the drawing, and `doc/eye.png`, and it refuses a drawing older than `layout/`. A record of 10⁵ bits can show a bit error ratio down to about 1e-5, so the 1e-12 of the sensitivity is inferred from the measured Q. `make plots` runs the curve benches and draws `doc/plot_ac.png`, `doc/plot_bw_temp.png` and `doc/plot_noise.png` with gnuplot, together with the eye and the core layout. `make model-test` runs the model's testbenches on a hand-written parameter set, and `make test` runs it too.
 
 `make trim DIE=tt|ss|ff|ss_lowpoly|ff_highpoly` runs the Tcl production tester on a simulated die at 27 C and prints the codes and the replica reading, and refuses a die that no magnitude code brings within half a step of the target. `make slope-table` runs the tempco bench at tt, ss_cold and ff_cold and writes `benches/slope_table.inc`. `make blocks` runs the block benches alone, in the schematic configuration, since they probe devices by name.
 
