@@ -1041,19 +1041,34 @@ proc model::wait_jobs {{names ""}} {
 # Decks and Icarus
 # ----------------------------------------------------------------------
 
-# One deck for each part of blocks.inc, which reads the part's name.
-proc model::blocks_deck {folder header netlist part} {
+# The trim deck runs the production trim once. Each part of blocks.inc
+# then runs in a deck of its own, which applies the trimmed codes and
+# reads the part's name.
+proc model::blocks_deck {folder header netlist part {codes ""}} {
     variable root
     set lines [list \
         "* BUNTA blocks for the real-number model at $::env(SIGNOFF_CORNER), $part" \
         ".include \"$header\"" \
         ".include \"$netlist\""]
-    foreach file {spice/bunta.spice benches/fixture.inc benches/prbs7.inc benches/slope_table.inc
-                  benches/trim.inc} {
+    foreach file {spice/bunta.spice benches/fixture.inc benches/prbs7.inc} {
         lappend lines ".include \"[file join $root $file]\""
     }
-    lappend lines ".control" "set model_part = $part" ".endc"
-    lappend lines ".include \"[file join $root benches model blocks.inc]\"" ".end"
+    if {$part eq "trim"} {
+        lappend lines \
+            "xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta" \
+            ".include \"[file join $root benches slope_table.inc]\"" \
+            ".include \"[file join $root benches trim.inc]\"" ".end"
+    } else {
+        lassign $codes magnitude slope
+        lappend lines \
+            ".control" \
+            "alterparam mag = $magnitude" \
+            "alterparam slope = $slope" \
+            "reset" \
+            "set model_part = $part" \
+            ".endc" \
+            ".include \"[file join $root benches model blocks.inc]\"" ".end"
+    }
     set path [file join $folder blocks_$part.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -1144,9 +1159,15 @@ proc model::bench {} {
 
     # A failed run leaves the others to finish, so that none writes into
     # the folder once the bench has stopped.
+    set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) trim]
+    set codes [measure::text_figures [ngspice $deck] {mag_code slope_code} "the trim deck"]
+    set codes [lmap code [dict values $codes] {expr {int($code)}}]
+    puts "mag_code = [lindex $codes 0]"
+    puts "slope_code = [lindex $codes 1]"
+
     try {
         foreach part $parts {
-            set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $part]
+            set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $part $codes]
             set log [file rootname $deck].log
             start_job $part $folder $log [list model::ngspice_check $deck $log] ngspice -b $deck
         }

@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------
 * blocks.inc  block transfers, noise and clipping for the model
 * ----------------------------------------------------------------------
-* Follows fixture.inc, prbs7.inc, slope_table.inc and trim.inc in a deck
-* that the model builder writes. Every analysis runs on the trimmed
-* circuit at the corner, and each writes its own table into the current
-* folder.
+* Follows fixture.inc, prbs7.inc and the codes of the production trim
+* in a deck that the model builder writes. Every analysis runs on the
+* trimmed circuit at the corner, and each writes its own table into the
+* current folder.
 
 xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta
 
@@ -21,8 +21,8 @@ gph inp sub prbs 0 0
 * ----------------------------------------------------------------------
 * The model builder runs this deck once for each part, side by side, and
 * sets model_part ahead of it to transfer, clip_low, clip_high,
-* record_2ua or record_8ua. Each run trims the circuit again, since the
-* runs share nothing.
+* record_2ua or record_8ua. The builder runs the trim once, in a deck of
+* its own, and applies its codes ahead of every part.
 
 if $?model_part = 0
   echo "Error: model_part is not set"
