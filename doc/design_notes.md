@@ -329,6 +329,24 @@ headroom_sink and headroom_m2 now take the smaller margin of XMSa and XMSb and o
 
 The new midpoint tracks shifted the lines of layout/core.tcl, so both layout fault patches were cut again at the new line numbers with the same changes. On patched scratch copies of the drawing of commit c027599 `signoff run signoff/bunta_core.toml --only drc,lvs` passed. unmirrored_inn gave 23.57 dB of cmrr at tt without mismatch samples (`signoff sim signoff/bunta.toml cmrr --corner tt --samples 0`), with 109 fF more on inn and 186 fF more on fbn than on inp and fbp. inn_dummies_on_strap gave 28.1 fF of wiring_symmetry at tt, and 24.5 to 31.8 fF over the corners in the fault check of `make layout`.
 
+### 2.56 Power-down clamps and the output level
+
+The power-down switches of bunta_bias and bunta_cmfb hold gate and bias nodes only. An off switch leaks into the node it guards, and the reference amplifier output refp, the VSG/R loop node nd and the CMFB output vctl are high-impedance nodes, so their clamps are 8, 4 and 4 µm long. The output common mode at ff_hot from the ac bench (`signoff sim signoff/bunta.toml ac --corner ff_hot --samples 0`) was −0.0890 % at commit 07412e3, before the mode, −0.0890 % with the clamp lines deleted and −0.0894 % with the clamps, at commit 9369d07. The clamps therefore move the output level by 0.002 mV. gv is left unclamped, as planned.
+
+In the power-down bench the supply current rings from step to step by about ±10 nA around its mean once the mode has settled, which is the trapezoidal integration acting on the supply source and not a current of the circuit. The figure is the mean over 2 µs, which the ringing does not move.
+
+### 2.57 Start-up device of the VSG/R cell at ff_hot
+
+With the gate of XSTART_VGS tied to vss in a copy, the wake-up at tt, ss_cold and ff_1v62_cold never settled within the 15 µs after the release (the bench gives 39 µs, its whole run). At ff_hot the VSG/R cell restarted from leakage alone and settled 1.84 µs after the release, as with a live start-up device. So the planted fault dead_vgs_startup is caught at the colder corners and not at ff_hot. These runs used `signoff sim signoff/bunta_schematic.toml powerdown --corner NAME --samples 0` on a patched copy of commit 9369d07.
+
+### 2.58 Cost of the model bench
+
+The model bench ran its blocks deck as one ngspice run, about 127 s at tt of which the clipping sweep took 38 s, each PRBS record 21 s and the model's Icarus noise run 27 s. It was the longest bench of CI and is run at every corner of both models configurations and again by the model fault. The blocks deck is now split into five parts (transfers and noise, the two halves of the clipping sweep and the two records), which run side by side after one trim, and the Icarus runs start as soon as their inputs exist. At tt the bench took 95 s instead of 153 s on a machine shared with other runs, with every figure of model_figures.txt the same to six digits. The parts first repeated the trim each, which cost 52 s of processor time a corner for nothing, so the trim now runs once in a deck of its own and its codes are applied ahead of each part.
+
+### 2.59 Length of the eye record
+
+The eye record now searches each of its three corners for the level at which the measured Q reaches 7.03, which adds runs of 10⁵ bits, and runs the model bench at all seventeen corners to find the crossing of the worst sensitivity. At 160 steps to the bit the record would have taken about 30 minutes, so the eye testbench steps at 40 to the bit (166.7 ps, against a reference receiver whose −3 dB point lies at 112.5 MHz). On 2×10⁴ bits of seed 1 at tt at the sensitivity level, the measured Q was 6.777 at 40 steps and 6.792 at 160 steps, 0.2 % apart. `make eye EYE_JOBS=4` at commit 7a4bd28 took 15 minutes on the 8-core machine.
+
 ## 3 Slope table
 
 `make slope-table` was run outside CI on the drawable bias cells, and its table is committed in 27e275a. It runs the tempco bench at tt, ss_cold and ff_cold, and picks for each die the code whose 50 C bandwidth slope lies nearest zero. The table holds code 4 for all three readings (R0 = 72.49, 88.44 and 114.97 µA). It was run again at commit 4312327, after the feedback segments and followers changed, and wrote the same table.

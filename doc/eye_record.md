@@ -2,19 +2,34 @@
 
 ## Eye at the sensitivity level
 
-A PRBS7 record at 150 Mb/s ran through the model and the fourth-order Bessel-Thomson reference receiver at 112.5 MHz, with seeded noise of the model bench's densities, at tt and at ff_hot, the corner of the worst sensitivity, each at the sensitivity level and 3 dB above it, with the parameters and figures of the model bench at that corner. The model stepped at 41.667 ps, 160 steps to the bit, and the sampling point was scanned over 160 phases across two bits after the bit's start. The estimated Q is the OMA over twice the filtered input noise σ of the model bench, and the measured Q is (mean1 − mean0)/(σ1 + σ0) at the best phase. σ1 and σ0 are the deviations of all the ones and all the zeros at that phase, so they hold the intersymbol interference of the model and the filter as well as the noise. Eye height and width are taken there from the lowest one and the highest zero, and the bits are decided at the midpoint of the two means.
+A PRBS7 record at 150 Mb/s ran through the model and the fourth-order Bessel-Thomson reference receiver at 112.5 MHz, with seeded noise of the model bench's densities, at tt, at ff_hot, the locked corner of the worst sensitivity, and at ss_lowpoly_1v62_hot, the crossing of the worst sensitivity, with the parameters and figures of the model bench at that corner. The locked corners were run with the drawn core extracted and the crossings from the schematics. Each corner was recorded at its sensitivity level and 3 dB above it, and then at the levels of a secant search in dB on the measured Q for Q = 7.03. The model stepped at 166.667 ps, 40 steps to the bit, and the sampling point was scanned over 80 phases across two bits after the bit's start. The estimated Q is the OMA over twice the filtered input noise σ of the model bench, and the measured Q is (mean1 − mean0)/(σ1 + σ0) at the best phase. σ1 and σ0 are the deviations of all the ones and all the zeros at that phase, so they hold the intersymbol interference of the model and the filter as well as the noise. Eye height and width are taken there from the lowest one and the highest zero, and the bits are decided at the midpoint of the two means.
 
 A record of 100000 bits can show a bit error ratio down to about 1e-5, one error in the record. The 1e-12 of the sensitivity lies far beyond that reach. It is not counted but inferred from the measured Q, through the Gaussian tail at which Q = 7.03 gives 1e-12, and it holds only as far as the spread of the samples at the decision is Gaussian.
 
-This record was made on 2026-12-23 from the circuit and model of commit 4312327.
+This record was made on 2026-12-24 from the circuit and model of commit 7a4bd28. The core was drawn from the layout of commit 7a4bd28.
 
-| Corner | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors | Bits | Seed |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | -28.18 | 7.03 | 6.76 | 1.70 | 0.588 | 0 | 100000 | 1 |
-| tt | -25.18 | 14.03 | 12.85 | 6.31 | 0.800 | 0 | 100000 | 2 |
-| ff_hot | -27.25 | 7.03 | 6.89 | 1.60 | 0.613 | 0 | 100000 | 1 |
-| ff_hot | -24.25 | 14.03 | 13.40 | 5.86 | 0.825 | 0 | 100000 | 2 |
+The level at which the measured Q reaches 7.03 is given below for each corner, with its loss against the sensitivity level of the σ estimate.
 
-Every measured Q lies within 8.4 % of its estimate, inside the 10 % that the record allows.
+| Corner | Circuit | Sensitivity (dBm) | Level for Q = 7.03 (dBm) | Loss (dB) | Measured Q there |
+|---|---|---:|---:|---:|---:|
+| tt | drawn core | -28.18 | -28.01 | 0.17 | 7.041 |
+| ff_hot | drawn core | -27.25 | -27.17 | 0.09 | 7.033 |
+| ss_lowpoly_1v62_hot | schematic | -27.18 | -27.01 | 0.17 | 7.040 |
+
+The measured loss is 0.17 dB at tt, 0.09 dB at ff_hot and 0.17 dB at ss_lowpoly_1v62_hot. A positive loss means that the σ estimate of the sensitivity is optimistic by that much. The estimate leaves out the intersymbol interference of the model and the reference receiver, which the measured Q holds. The largest loss, at tt, puts the level for Q = 7.03 at -28.01 dBm.
+
+Every run is listed below.
+
+| Corner | Run | Level (dBm) | Estimated Q | Measured Q | Eye height (mV) | Eye width (UI) | Bit errors | Bits | Seed |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | +0 dB | -28.180 | 7.03 | 6.773 | 1.46 | 0.625 | 0 | 100000 | 1 |
+| tt | +3 dB | -25.180 | 14.03 | 12.851 | 6.15 | 0.825 | 0 | 100000 | 2 |
+| tt | search | -28.005 | 7.32 | 7.041 | 1.64 | 0.650 | 0 | 100000 | 1 |
+| ff_hot | +0 dB | -27.251 | 7.03 | 6.898 | 1.42 | 0.650 | 0 | 100000 | 1 |
+| ff_hot | +3 dB | -24.251 | 14.03 | 13.404 | 5.75 | 0.825 | 0 | 100000 | 2 |
+| ff_hot | search | -27.166 | 7.17 | 7.033 | 1.51 | 0.650 | 0 | 100000 | 1 |
+| ss_lowpoly_1v62_hot | +0 dB | -27.181 | 7.03 | 6.785 | 1.36 | 0.625 | 0 | 100000 | 1 |
+| ss_lowpoly_1v62_hot | +3 dB | -24.181 | 14.03 | 12.911 | 5.59 | 0.825 | 0 | 100000 | 2 |
+| ss_lowpoly_1v62_hot | search | -27.015 | 7.30 | 7.040 | 1.52 | 0.650 | 0 | 100000 | 1 |
 
 ![Eye at tt at the sensitivity level](eye.png)
