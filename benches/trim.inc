@@ -26,21 +26,9 @@ set tcorner = "$&trim_t"
 set vcorner = "$&trim_v"
 
 * reading at the reset codes
-alterparam mag = 3
+* R0 is the reading at magnitude code 3 and slope code 4, so the sweep
+* below takes it on its way.
 alterparam slope = 4
-reset
-option temp = 27
-alter vsupply dc = 1.8
-alter vibtest dc = 0.9
-set plot_before = $curplot
-op
-strcmp plot_same $curplot $plot_before
-if $plot_same = 0
-  echo "Error: an operating point of the trim did not run"
-  quit 1
-end
-let trim_r = -i(vibtest)*1e6
-set r0 = "$&trim_r"
 
 * magnitude code, nearest to 2.5 mA/32, at slope code 4
 * The two lowest and two highest readings are kept for the range check
@@ -66,10 +54,14 @@ while $code < 8
     quit 1
   end
   let trim_r = -i(vibtest)*1e6
+  if $code = 3
+    set r0 = "$&trim_r"
+  end
   let trim_e = abs(trim_r - 78.125)
   if trim_e < $trim_err
     set trim_mag = $code
     set trim_err = "$&trim_e"
+    set trim_reading = "$&trim_r"
   end
   if trim_r < $trim_low
     set trim_low2 = $trim_low
@@ -126,21 +118,25 @@ end
 set trim_slope = "$&trim_s"
 
 * reading after the whole trim
+* At slope code 4 it is the reading of the sweep at the picked code.
 alterparam mag = $trim_mag
 alterparam slope = $trim_slope
-reset
-option temp = 27
-alter vsupply dc = 1.8
-alter vibtest dc = 0.9
-set plot_before = $curplot
-op
-strcmp plot_same $curplot $plot_before
-if $plot_same = 0
-  echo "Error: an operating point of the trim did not run"
-  quit 1
+let trim_other = abs($trim_slope - 4)
+if trim_other > 0.5
+  reset
+  option temp = 27
+  alter vsupply dc = 1.8
+  alter vibtest dc = 0.9
+  set plot_before = $curplot
+  op
+  strcmp plot_same $curplot $plot_before
+  if $plot_same = 0
+    echo "Error: an operating point of the trim did not run"
+    quit 1
+  end
+  let trim_r = -i(vibtest)*1e6
+  set trim_reading = "$&trim_r"
 end
-let trim_r = -i(vibtest)*1e6
-set trim_reading = "$&trim_r"
 
 * back to the corner
 reset

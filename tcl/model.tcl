@@ -42,8 +42,10 @@ namespace eval model {
 
     variable cells {bunta_core bunta_follower bunta_cmfb bunta_bias bunta_tail}
 
-    # parts of the blocks deck, each an ngspice run of its own
-    variable parts {transfer clip_low clip_high record_2ua record_8ua}
+    # ngspice runs of the blocks deck and the parts that each one runs
+    variable parts {
+        blocks {transfer clip records}
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -1041,11 +1043,11 @@ proc model::wait_jobs {{names ""}} {
 # Decks and Icarus
 # ----------------------------------------------------------------------
 
-# The trim deck runs the production trim once. Each part of blocks.inc
-# then runs in a deck of its own, which applies the trimmed codes and
-# reads the part's name.
+# The trim deck runs the production trim once. Each run of blocks.inc
+# then applies the trimmed codes and names the parts that it runs.
 proc model::blocks_deck {folder header netlist part {codes ""}} {
     variable root
+    variable parts
     set lines [list \
         "* BUNTA blocks for the real-number model at $::env(SIGNOFF_CORNER), $part" \
         ".include \"$header\"" \
@@ -1065,7 +1067,7 @@ proc model::blocks_deck {folder header netlist part {codes ""}} {
             "alterparam mag = $magnitude" \
             "alterparam slope = $slope" \
             "reset" \
-            "set model_part = $part" \
+            {*}[lmap name [dict get $parts $part] {string cat "set part_$name = 1"}] \
             ".endc" \
             ".include \"[file join $root benches model blocks.inc]\"" ".end"
     }
@@ -1140,9 +1142,11 @@ proc model::conditions {} {
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
-# The five parts of the blocks deck run side by side. The fit needs the
-# transfers and the clipping sweep, and the model's Icarus runs start as
-# soon as it is written, while the transistors' records go on.
+# The blocks deck runs once after the trim, and the model's Icarus runs
+# then go side by side. The deck's parts could run side by side too, but
+# each run would load the netlist and find the operating point again,
+# and CI, which runs the bench at every corner of both configurations,
+# is bound by processor time rather than by this bench.
 
 proc model::bench {} {
     global env
@@ -1166,7 +1170,7 @@ proc model::bench {} {
     puts "slope_code = [lindex $codes 1]"
 
     try {
-        foreach part $parts {
+        foreach part [dict keys $parts] {
             set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $part $codes]
             set log [file rootname $deck].log
             start_job $part $folder $log [list model::ngspice_check $deck $log] ngspice -b $deck
@@ -1189,9 +1193,9 @@ proc model::bench_steps {folder} {
     variable root
 
     # transistors
-    set outputs [wait_jobs {transfer clip_low clip_high}]
+    set outputs [wait_jobs blocks]
     join_clip $folder
-    set whole [measure::text_figures [dict get $outputs transfer] \
+    set whole [measure::text_figures [dict get $outputs blocks] \
                    {circuit_zt_dbohm circuit_bw_mhz ocm_v} "the blocks deck"]
     set built [build $folder [dict get $whole ocm_v]]
     set params [dict get $built params]
@@ -1218,11 +1222,6 @@ proc model::bench_steps {folder} {
     set stimulus [file join $folder prbs_stimulus.txt]
     write_stimulus $pattern $stimulus
     set binary [compile $folder prbs_tb]
-    set records {}
-    foreach peak $eye_peaks_ua {
-        lappend records record_${peak}ua
-    }
-    wait_jobs $records
     foreach peak $eye_peaks_ua {
         start_job prbs_${peak}ua $folder [file join $folder prbs_tb_${peak}ua.log] "" \
             vvp -n $binary +stimulus=$stimulus +peak=${peak}e-6 \

@@ -19,16 +19,15 @@ gph inp sub prbs 0 0
 * ----------------------------------------------------------------------
 * Parts
 * ----------------------------------------------------------------------
-* The model builder runs this deck once for each part, side by side, and
-* sets model_part ahead of it to transfer, clip_low, clip_high,
-* record_2ua or record_8ua. The builder runs the trim once, in a deck of
-* its own, and applies its codes ahead of every part.
+* The model builder runs this deck more than once, side by side, and sets
+* part_transfer, part_clip or part_records ahead of it for the parts that
+* each run takes. The builder runs the trim once, in a deck of its own,
+* and applies its codes ahead of every run.
 
-if $?model_part = 0
-  echo "Error: model_part is not set"
+if $?part_transfer = 0 and $?part_clip = 0 and $?part_records = 0
+  echo "Error: no part of the deck is set"
   quit 1
 end
-set part_known = 0
 
 * ----------------------------------------------------------------------
 * Operating point
@@ -57,9 +56,7 @@ echo "ocm_v = $&v_ocm"
 * Transfers from inp to d1, g2 and the output
 * ----------------------------------------------------------------------
 
-strcmp part_other $model_part transfer
-if $part_other = 0
-  set part_known = 1
+if $?part_transfer = 1
   set sweep_stop = 10g
   set plot_before = $curplot
   ac dec 40 10k $sweep_stop
@@ -91,8 +88,7 @@ end
 * Stage 2 is driven from g2 alone, so its own noise is what the output
 * carries beyond the g2 noise passed through its gain.
 
-strcmp part_other $model_part transfer
-if $part_other = 0
+if $?part_transfer = 1
   set plot_before = $curplot
   noise v(outp,outn) iph dec 20 10k 10g
   strcmp plot_same $curplot $plot_before
@@ -123,9 +119,7 @@ end
 * one table.
 
 foreach half low high
-  strcmp part_other $model_part clip_{$half}
-  if $part_other = 0
-    set part_known = 1
+  if $?part_clip = 1
     set plot_before = $curplot
     strcmp half_other $half low
     if $half_other = 0
@@ -151,9 +145,7 @@ end
 
 save v(outp) v(outn)
 foreach peak 2 8
-  strcmp part_other $model_part record_{$peak}ua
-  if $part_other = 0
-    set part_known = 1
+  if $?part_records = 1
     let peak_current = $peak*1e-6
     set peak_value = "$&peak_current"
     alter @gph[gain] = $peak_value
@@ -173,8 +165,4 @@ foreach peak 2 8
   end
 end
 
-if $part_known = 0
-  echo "Error: no part of the deck is named $model_part"
-  quit 1
-end
 .endc

@@ -116,13 +116,13 @@ make sim CORNER=ss VDD=1.62 TEMP=125
 
 `make layout` draws the core into build/gds and runs `signoff run signoff/bunta_core.toml` (DRC, LVS, extraction, its bandwidth row and the wiring-symmetry row). `make pex CORNER=...` extracts the core and runs the ac, noise, loop and cmrr benches on the extracted core. `make draw` draws without sign-off and writes `build/gds/bunta_core.commit` beside the GDS, which names the commit that the drawing came from and whether `layout/` differed from it. `make layout-png` renders doc/layout_core.png.
 
-`make test` runs the tcltest cases in `tests/`, the model's testbenches, and then `signoff run` on every configuration in `signoff/`, side by side, printing each log whole at the end.
+`make test` draws the core and runs the tcltest cases in `tests/` and the model's testbenches beside `signoff run` on every configuration in `signoff/`, all side by side, and prints each log whole at the end.
 
 ```
 make test
 ```
 
-`make model` runs the model bench through `signoff sim` at one process, supply and temperature, with the core extracted. The bench trims the circuit, simulates its blocks, fits the real-number model `model/bunta.sv` to them, runs the model and its self-checking testbench in Icarus Verilog, and compares it with the whole circuit. Its five ngspice runs (transfers and noise, the two halves of the clipping sweep, and the two PRBS7 records) and its Icarus runs go side by side, each on one thread. The parameters are left in `build/model/CORNER/bunta_params.svh`, with the figures in `model_figures.txt` beside them, and both name the process corner, supply and temperature they were made at. A testbench compiles the model with `iverilog -g2012 -I build/model/CORNER model/section.sv model/bunta.sv ...` and instantiates it as `bunta #(`BUNTA_PARAMS) dut (...)`.
+`make model` runs the model bench through `signoff sim` at one process, supply and temperature, with the core extracted. The bench trims the circuit, simulates its blocks, fits the real-number model `model/bunta.sv` to them, runs the model and its self-checking testbench in Icarus Verilog, and compares it with the whole circuit. It trims once in an ngspice run of its own, simulates every block in one more run, and runs its Icarus parts side by side, each on one thread. The parameters are left in `build/model/CORNER/bunta_params.svh`, with the figures in `model_figures.txt` beside them, and both name the process corner, supply and temperature they were made at. A testbench compiles the model with `iverilog -g2012 -I build/model/CORNER model/section.sv model/bunta.sv ...` and instantiates it as `bunta #(`BUNTA_PARAMS) dut (...)`.
 
 ```
 make model CORNER=ss VDD=1.62 TEMP=125

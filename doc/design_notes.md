@@ -339,9 +339,15 @@ In the power-down bench the supply current rings from step to step by about ±10
 
 With the gate of XSTART_VGS tied to vss in a copy, the wake-up at tt, ss_cold and ff_1v62_cold never settled within the 15 µs after the release (the bench gives 39 µs, its whole run). At ff_hot the VSG/R cell restarted from leakage alone and settled 1.84 µs after the release, as with a live start-up device. So the planted fault dead_vgs_startup is caught at the colder corners and not at ff_hot. These runs used `signoff sim signoff/bunta_schematic.toml powerdown --corner NAME --samples 0` on a patched copy of commit 9369d07.
 
-### 2.58 Cost of the model bench
+### 2.58 Cost of CI
 
-The model bench ran its blocks deck as one ngspice run, about 127 s at tt of which the clipping sweep took 38 s, each PRBS record 21 s and the model's Icarus noise run 27 s. It was the longest bench of CI and is run at every corner of both models configurations and again by the model fault. The blocks deck is now split into five parts (transfers and noise, the two halves of the clipping sweep and the two records), which run side by side after one trim, and the Icarus runs start as soon as their inputs exist. At tt the bench took 95 s instead of 153 s on a machine shared with other runs, with every figure of model_figures.txt the same to six digits. The parts first repeated the trim each, which cost 52 s of processor time a corner for nothing, so the trim now runs once in a deck of its own and its codes are applied ahead of each part.
+A first run of `.ci/run` with power-down and the new faults (clean clone of commit 2d6961e, empty HOME, otherwise idle 8-core machine) was green but took 1482 s against 20 minutes, with 9518 s of processor time, so it was bound by processor time and by the tail of its faults. Three causes were found in its run folders.
+
+- A planted fault reruns its row one run after another. unmirrored_inn reran cmrr over its 30 mismatch samples, about 16 s each, and long_feedback reran the model bench at five corners, so the faults went on for 8.7 minutes after the specification rows. unmirrored_inn is now aimed at the new row cmrr_corners, the rejection of the nominal extracted core at the five corners (77 dB at ff_hot against 23.6 dB with the fault at tt), and long_feedback at model_own_bandwidth_typical, the model's own bandwidth at tt. model_own_bandwidth still holds every corner.
+- Every operating point of the whole circuit fails plain Newton iteration and is found by gmin stepping. The bandgap loop alone and the core with its CMFB loop show it, and the open loops do not. Tighter or looser tolerances and more iterations did not help. The configurations now skip the first Newton attempt (noopiter), which took the schematic ac bench at tt from 8.0 to 7.2 s of processor time with the same figures to five digits.
+- The in-deck trim found R0 by an operating point of its own and the final reading by another, both equal to readings of its sweep at slope code 4. It now takes them from the sweep, which saves one or two of its eleven operating points in every bench run, with the same codes and readings.
+
+The model bench had been split into five ngspice runs side by side, which cut its wall time at tt from 153 to 95 s but raised its processor time from about 163 to 211 s, since each run loads the netlist and finds the operating point again. With the model fault down to one run, the bench now runs its blocks deck once after a trim of its own and runs its Icarus parts side by side, 176 s of processor time at tt (`signoff sim signoff/bunta.toml model --corner tt`), with every figure of model_figures.txt the same to six digits.
 
 ### 2.59 Length of the eye record
 
