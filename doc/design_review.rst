@@ -359,23 +359,27 @@ found are listed below with their fixes.
 4 Runs
 ======
 
-CI runs ``.ci/run``, which calls ``make test``. It runs the following.
+CI runs ``.ci/run``, which calls ``make test``. It draws the core and
+runs the following side by side.
 
-- The tcltest files tests/capacitance.test, tests/loop.test,
-  tests/measure.test, tests/model.test, tests/slope_table.test and
-  tests/trim.test, 158 cases, with their inputs in tests/cases. They run
-  the decks' −3 dB include and the symmetry bench's capacitance measure
-  in ngspice on known circuits, the Tian probe code of the loop bench
-  around the known-answer circuit of DR3, the in-deck trim on a stand-in
-  die, the model builder and its eye comparison, and the Tcl tester.
+- The tcltest files tests/capacitance.test, tests/eye.test,
+  tests/loop.test, tests/measure.test, tests/model.test,
+  tests/slope_table.test and tests/trim.test, 186 cases, with their
+  inputs in tests/cases. They run the decks' −3 dB include and the
+  symmetry bench's capacitance measure in ngspice on known circuits, the
+  Tian probe code of the loop bench around the known-answer circuit of
+  DR3, the in-deck trim on stand-in dies, the model builder and its eye
+  comparison, the eye testbench and record, and the Tcl tester.
 - ``make model-test``, the model's self-checking testbench and the
   reference receiver's testbench in Icarus Verilog on a hand-written
   parameter set.
 - ``signoff run`` of signoff/bunta.toml, which simulates the extracted
   core with the other cells from their schematics. It runs the benches
-  ac, tempco, noise, loop, startup, cmrr, supply, prbs, bias_loop and
-  model at the five locked corners and 30 mismatch samples at tt, and the
-  planted faults dead_startup, unmirrored_inn and long_feedback.
+  ac, tempco, noise, loop, startup, cmrr, supply, powerdown, prbs,
+  bias_loop and model at the five locked corners and 30 mismatch samples
+  at tt, and the planted faults dead_startup, dead_vgs_startup,
+  unmirrored_inn, long_feedback, trim_window_doubled, eye_q_factor and
+  eye_zero_threshold.
 - ``signoff run`` of signoff/bunta_schematic.toml, which runs the same
   benches on the schematic and adds headroom, tail_trim, startup_devices
   and block_tail, at the five locked corners and twelve crossings.
@@ -383,11 +387,10 @@ CI runs ``.ci/run``, which calls ``make test``. It runs the following.
   and Magic, LVS, extraction, the ac and symmetry benches on the drawn
   core, and the planted fault inn_dummies_on_strap.
 
-The three configurations run side by side. ``make slope-table``,
-``make eye``, ``make plots``, the resistance extraction of the core and
-the runs of the layout faults' copies through DRC and LVS are longer or
-one-off runs outside CI, and the design notes and the datasheet record
-their results.
+``make slope-table``, ``make eye``, ``make plots``, the resistance
+extraction of the core and the runs of the layout faults' copies through
+DRC and LVS are longer or one-off runs outside CI, and the design notes
+and the datasheet record their results.
 
 5 Third round
 =============
@@ -555,3 +558,202 @@ label, with the fix made and the test or run that now covers each.
 The sensitivity stretch row, which missed at ff_hot and at three
 crossings, was also worked on in this round. The feedback segments were
 lengthened after three recorded attempts, as the design notes describe.
+
+6 Fourth round
+==============
+
+The redrawn core and the drawable cells as landed, with every locked row
+met, were read again for the drawn core with its GDS and extraction, for
+the netlists and benches with runs at corners, code changes and supply
+ramps, and for the Tcl code, the tests and the model, tried by planting
+changes in a copy. The plan for power-down, architecture section 14, was
+read in the same round by working the netlists through the mode with the
+clamps in a scratch copy. The findings are listed below by label, with
+the fix made and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR37
+     - The in-deck trim's refusal window was never tested. Doubling both
+       halvings of the end step, which makes the window four times as
+       wide, passed every trim test, and the only in-deck refusal case
+       read zero at every code.
+     - serious
+     - Stand-in dies at both ends of the window, about half a microamp
+       inside and outside each edge, and dies whose readings fall with the
+       code.
+     - tcltest trim-6.3 to trim-6.8, and the planted fault
+       trim_window_doubled, which doubles the halvings in a copy and
+       must make those cases fail.
+   * - DR38
+     - The eye testbench and tcl/eye.tcl had no test. A factor of 2 in Q
+       and a wrong-sign threshold in the zeros' error count passed every
+       test.
+     - serious
+     - The eye testbench takes a NOISE parameter, and the worst-corner pick
+       is a procedure of its own. tests/eye.test runs the testbench on a
+       hand-written parameter set with wide poles and one noise source:
+       with the noise off the eye height is (i1 − i0)·Zt with no bit
+       wrong, with one density σ and Q come back within 5 % of the worked
+       108.4 nA, dBm to currents and the estimate are checked on typed
+       numbers, and the worst corner is picked in both orders.
+     - tcltest eye-1.1 to eye-6.2, and the planted faults eye_q_factor
+       and eye_zero_threshold, which plant the two slips in a copy and
+       must make tests/eye.test fail.
+   * - DR39
+     - ``make eye`` did not draw the core, so it extracted whatever
+       build/gds held, and the record named the newest commit.
+     - serious
+     - ``make eye`` draws first. ``make draw`` writes
+       build/gds/bunta_core.commit, which names the commit of the drawing
+       and whether layout/ differed from it. The record refuses a drawing
+       whose commit lacks the last change to layout/, or that is older
+       than a file in layout/, and names the drawing's commit.
+     - tcltest eye-5.1 to eye-5.4, and the eye record.
+   * - DR40
+     - The eye record accepted a measured Q within 10 % of the target,
+       while the measured Q at the stated sensitivity was 6.76 at tt and
+       6.89 at ff_hot, and the worst crossing had no record.
+     - moderate
+     - The record runs the model bench at all seventeen corners and, at tt,
+       at the locked corner and at the crossing of the worst sensitivity,
+       searches for the level at which the measured Q reaches 7.03. It
+       gives the loss against the σ estimate, 0.17, 0.09 and 0.17 dB, and
+       the 10 % acceptance is gone.
+     - The eye record, and the sensitivity figures of the README and the
+       datasheet.
+   * - DR41
+     - The supply row took the mean current of a transient that started
+       from the trimmed operating point, so an operating point that landed
+       with a bias cell off still passed.
+     - moderate
+     - The supply bench ramps vdd and the codes from 0 V over 1 µs, takes
+       the mean current over the last microsecond of a 12 µs run, and
+       refuses the run unless all five start-up quantities have settled
+       within 2 % of the running levels of a nodeset operating point
+       before that window. The running levels and the settling measure
+       are one include each, benches/running.inc and benches/settle.inc,
+       shared with the startup and powerdown benches.
+     - Row supply_current. With the dead constant-gm start-up patched
+       into a copy, the supply bench at tt refuses the run (a run of
+       ``signoff sim`` outside CI).
+   * - DR42
+     - XRFEED, which feeds the replica's level shift, had 48 mV of
+       saturation margin at ff_cold after trim and no row. At the
+       insertion state it read −5 mV at magnitude code 0 on the fast dies.
+     - minor
+     - XRFEED and XRDIODE are widened from 4/2 to 16/2 µm, and the margin
+       is held at the insertion state at the codes that decide the trim.
+     - Row headroom_replica_feed of the schematic configuration.
+   * - DR43
+     - headroom_sink and headroom_m2 read XMSa and XM2a only.
+     - minor
+     - Both rows take the smaller margin of the two sides.
+     - Rows headroom_sink and headroom_m2.
+   * - DR44
+     - The resistance extraction record gave bandwidth and
+       transimpedance but not noise.
+     - minor
+     - The record gives the noise too, +1.08 % at ss_hot. Both gate ends
+       of the input pair were not contacted, because the sensitivity
+       margin is judged on the capacitance-only extraction in CI, where it
+       does not change.
+     - The design notes, section 7.
+   * - DR45
+     - The feedback midpoints were drawn differently, rfa in metal2 over
+       39 µm and rfb in metal1 over 33 µm (1.27 against 0.71 fF to vdd).
+     - minor
+     - Both midpoints run on metal2 on two shared tracks, which they swap
+       twice along the row, so each spends half its length on each.
+     - The extracted capacitances of rfa and rfb differ by at most
+       0.06 fF to any one net (the design notes, section 2.53).
+   * - DR46
+     - Two lines of the core's current check named outp and outn the
+       wrong way round.
+     - minor
+     - The names are swapped. No count changes.
+     - build/gds/current_paths.txt of ``make draw``.
+   * - DR47
+     - The model's noise agreement is taken against the tables it was
+       fitted to, the datasheet gave the model's sensitivity without the
+       transistors' beside it, the receiver filter's test checked only its
+       DC gain and corner, and one sensitivity test retyped its own
+       formula.
+     - minor
+     - The datasheet says where each parameter is fitted, that the
+       bandwidth and noise agreements are taken against the fitted tables,
+       and gives the transistors' whole-band σ beside the model's. The
+       receiver is checked at twice and four times its corner (−13.41 and
+       −34.43 dB, worked from the Bessel polynomial), and the sensitivity
+       on a typed −27.08 dBm for 50 nA.
+     - tcltest model-2.7 and model-2.8, model/reference_receiver_tb.sv in
+       ``make model-test``, and the datasheet, section 7.
+   * - DR48
+     - The model's parameter file named the process corner but not the
+       supply or temperature.
+     - minor
+     - bunta_params.svh and model_figures.txt name the process corner,
+       supply and temperature.
+     - ``make model`` and tcltest model-6.4 and model-6.5.
+   * - DR49
+     - CI took about 9 minutes on an idle machine, with the model bench,
+       about 140 s a corner, on its critical path and rerun at every
+       corner by the model fault, and four more cells to come.
+     - lesser
+     - The tcltest cases and the model's testbenches run beside the
+       configurations. A fault reruns its row one run after another, so
+       the layout and model faults are aimed at rows with few runs,
+       cmrr_corners and model_own_bandwidth_typical. Every operating point
+       needs gmin stepping, so the first Newton attempt is skipped, and the
+       trim takes R0 and its final reading from its sweep. The model bench
+       trims once and runs its Icarus parts side by side.
+     - ``.ci/run`` on a clean clone of commit e74f321 with an empty HOME
+       took 1080 s on an otherwise idle 8-core machine, against 1482 s
+       before these changes. The design notes give the causes.
+   * - DR50
+     - A wake-up time measured against the run's own final values passed
+       a dead VSG/R start-up, because at slope code 4 the tail moves by
+       only about 2 % and the output level not at all.
+     - serious
+     - The wake-up is judged like the start-up, against the running
+       levels of the nodeset operating point with their floors, on all
+       five quantities, the VSG/R cell on vdd − V(gv).
+     - Row wake_up at every corner of both models configurations, and
+       the planted fault dead_vgs_startup, which ties the gate of
+       XSTART_VGS to vss.
+   * - DR51
+     - No supply ramp exercises XSTART_VGS, because XCVGS holds nd at vss
+       while vdd rises.
+     - moderate
+     - The release from power-down, 2 µs after the supply current has
+       settled in the mode, is that device's evidence.
+     - powerdown bench and row wake_up. The dead start-up is caught at
+       tt and both cold corners. At ss_hot and ff_hot the cell restarts
+       from leakage within 5.4 µs of the release.
+   * - DR52
+     - In power-down the outputs sit equal at vss, outside the limiting
+       amplifier's input range, and the plan called this a defined zero.
+     - moderate
+     - The claim is dropped. The receiver holds the limiting amplifier
+       off with the same pd.
+     - The datasheet, section 3.8, and row pd_output_level.
+   * - DR53
+     - A minimum-length off pMOS clamp on refp leaks 18 nA at ff_hot and
+       moves VOCM by −0.74 % while running.
+     - minor
+     - The clamps on refp, nd and vctl are 4 to 8 µm long.
+     - Row ocm. The output common mode at ff_hot was run with and without
+       the clamps.
+   * - DR54
+     - Clamping gv as well holds XMPF at full VDS and leaks about 8 µA at
+       ff_hot.
+     - minor
+     - gv is left to XRVGS.
+     - Rows pd_supply_current and pd_supply_current_typical.

@@ -335,9 +335,9 @@ The power-down switches of bunta_bias and bunta_cmfb hold gate and bias nodes on
 
 In the power-down bench the supply current rings from step to step by about ±10 nA around its mean once the mode has settled, which is the trapezoidal integration acting on the supply source and not a current of the circuit. The figure is the mean over 2 µs, which the ringing does not move.
 
-### 2.57 Start-up device of the VSG/R cell at ff_hot
+### 2.57 Start-up device of the VSG/R cell when hot
 
-With the gate of XSTART_VGS tied to vss in a copy, the wake-up at tt, ss_cold and ff_1v62_cold never settled within the 15 µs after the release (the bench gives 39 µs, its whole run). At ff_hot the VSG/R cell restarted from leakage alone and settled 1.84 µs after the release, as with a live start-up device. So the planted fault dead_vgs_startup is caught at the colder corners and not at ff_hot. These runs used `signoff sim signoff/bunta_schematic.toml powerdown --corner NAME --samples 0` on a patched copy of commit 9369d07.
+With the gate of XSTART_VGS tied to vss in a copy, the wake-up at tt, ss_cold and ff_cold never settled within the 15 µs after the release, and the bench gave its whole run, 39 µs. At the hot corners the VSG/R cell restarted from leakage alone, settling 5.37 µs after the release at ss_hot and 1.83 µs at ff_hot, within the 10 µs of the row. The planted fault dead_vgs_startup is therefore caught at the other three corners only. These figures come from the fault run of `make test` at commit e74f321.
 
 ### 2.58 Cost of CI
 
