@@ -714,9 +714,11 @@ the fix made and the test or run that now covers each.
        needs gmin stepping, so the first Newton attempt is skipped, and the
        trim takes R0 and its final reading from its sweep. The model bench
        trims once and runs its Icarus parts side by side.
-     - ``.ci/run`` on a clean clone of commit e74f321 with an empty HOME
-       took 1080 s on an otherwise idle 8-core machine, against 1482 s
-       before these changes. The design notes give the causes.
+     - ``.ci/run`` on a clean clone with an empty HOME took 1482 s at
+       commit 2d6961e, before these changes, 1080 s at commit e74f321
+       and 511 s at commit 3f20d34, which holds the code of e74f321,
+       the last on an idle 8-core machine. The design notes give the
+       causes.
    * - DR50
      - A wake-up time measured against the run's own final values passed
        a dead VSG/R start-up, because at slope code 4 the tail moves by

@@ -108,7 +108,7 @@ With `pd` high the macro draws at most 10.4 µA over the corners and crossings a
 
 ![Drawn core](doc/layout_core.png)
 
-Nine faults are planted as patches that the sign-off command applies to a copy of the project, and each was caught in the same run: two dead start-up devices, two layout slips, the feedback resistors drawn twice as long, and three slips in the trim and eye code that their own tests must catch. The datasheet, section 9, lists them with their figures. The whole run took 1080 s on the 8-core machine.
+Nine faults are planted as patches that the sign-off command applies to a copy of the project, and each was caught in the same run: two dead start-up devices, two layout slips, the feedback resistors drawn twice as long, and three slips in the trim and eye code that their own tests must catch. The datasheet, section 9, lists them with their figures. `.ci/run` on a clean clone of commit 3f20d34, which holds the circuits, benches and code of e74f321 with these figures written in, gave the same figures and took 511 s on an idle 8-core machine.
 
 ### 3.1 Pending
 

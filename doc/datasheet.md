@@ -514,4 +514,4 @@ The Tcl measurement, trim, model and eye code has 186 tcltest cases in seven fil
 
 The model has a self-checking testbench, `model/bunta_tb.sv`, which the model bench runs at every corner on that corner's parameters. A step of photocurrent must give the model's transimpedance within 1 %, light on inp must raise outp, and any output that is not finite fails. `make model-test` runs it, and the reference receiver's own testbench, on a hand-written parameter set, and a model compiled with no parameters must stop with `$fatal`.
 
-`.ci/run` installs the Debian packages that it needs and checks for the tools, then runs `make test`, which draws the core and runs the tcltest cases, the model's testbenches and `signoff run` on every configuration in `signoff/`, all side by side, and prints `signoff/pending` at the end. In `make test` at commit e74f321, run by `.ci/run` on a clean clone with an empty HOME, all 186 tcltest cases passed, both model testbenches passed, all three configurations ended SIGNOFF PASS with the nine faults caught, and the run took 1080 s (18.0 minutes) on an otherwise idle 8-core machine. Only SIGNOFF PASS is signed off, and a row once met fails CI when it is missed. signoff/pending lists the four cells that are not drawn yet, and no row.
+`.ci/run` installs the Debian packages that it needs and checks for the tools, then runs `make test`, which draws the core and runs the tcltest cases, the model's testbenches and `signoff run` on every configuration in `signoff/`, all side by side, and prints `signoff/pending` at the end. In `make test` at commit e74f321, run by `.ci/run` on a clean clone with an empty HOME, all 186 tcltest cases passed, both model testbenches passed, all three configurations ended SIGNOFF PASS with the nine faults caught, and the run took 1080 s. The same run on a clean clone of commit 3f20d34, which holds the circuits, benches and code of e74f321 with this datasheet's figures written in, gave the same figures and took 511 s (8.5 minutes) on an idle 8-core machine. Only SIGNOFF PASS is signed off, and a row once met fails CI when it is missed. signoff/pending lists the four cells that are not drawn yet, and no row.

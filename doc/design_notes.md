@@ -341,13 +341,15 @@ With the gate of XSTART_VGS tied to vss in a copy, the wake-up at tt, ss_cold an
 
 ### 2.58 Cost of CI
 
-A first run of `.ci/run` with power-down and the new faults (clean clone of commit 2d6961e, empty HOME, otherwise idle 8-core machine) was green but took 1482 s against 20 minutes, with 9518 s of processor time, so it was bound by processor time and by the tail of its faults. Three causes were found in its run folders.
+A first run of `.ci/run` with power-down and the new faults (clean clone of commit 2d6961e, empty HOME, 8-core machine) was green but took 1482 s against 20 minutes, with 9518 s of processor time, so it was bound by processor time and by the tail of its faults. Three causes were found in its run folders.
 
 - A planted fault reruns its row one run after another. unmirrored_inn reran cmrr over its 30 mismatch samples, about 16 s each, and long_feedback reran the model bench at five corners, so the faults went on for 8.7 minutes after the specification rows. unmirrored_inn is now aimed at the new row cmrr_corners, the rejection of the nominal extracted core at the five corners (77 dB at ff_hot against 23.6 dB with the fault at tt), and long_feedback at model_own_bandwidth_typical, the model's own bandwidth at tt. model_own_bandwidth still holds every corner.
 - Every operating point of the whole circuit fails plain Newton iteration and is found by gmin stepping. The bandgap loop alone and the core with its CMFB loop show it, and the open loops do not. Tighter or looser tolerances and more iterations did not help. The configurations now skip the first Newton attempt (noopiter), which took the schematic ac bench at tt from 8.0 to 7.2 s of processor time with the same figures to five digits.
 - The in-deck trim found R0 by an operating point of its own and the final reading by another, both equal to readings of its sweep at slope code 4. It now takes them from the sweep, which saves one or two of its eleven operating points in every bench run, with the same codes and readings.
 
 The model bench had been split into five ngspice runs side by side, which cut its wall time at tt from 153 to 95 s but raised its processor time from about 163 to 211 s, since each run loads the netlist and finds the operating point again. With the model fault down to one run, the bench now runs its blocks deck once after a trim of its own and runs its Icarus parts side by side, 176 s of processor time at tt (`signoff sim signoff/bunta.toml model --corner tt`), with every figure of model_figures.txt the same to six digits.
+
+After these changes `.ci/run` on a clean clone of commit e74f321 took 1080 s with 7538 s of processor time. On a clean clone of commit 3f20d34, the same code with the documents brought up to date, it took 511 s with 3408 s of processor time, started on an 8-core machine whose load average was 0.07, and gave the same figures. The same code took 2.2 times the processor time in the run of e74f321, so that machine was likely not idle. In the run of 3f20d34 the longest benches a corner were the model bench on the extracted core, 155 to 169 s, the PRBS bench, 85 s, and the start-up bench, 54 s, and bunta's faults took 122 s after its specification rows.
 
 ### 2.59 Length of the eye record
 
