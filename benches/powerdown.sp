@@ -57,16 +57,21 @@ if pd_mean > 1e98
   echo "Error: the measure pd_mean failed"
   quit 1
 end
-let pd_outp = 1e99
-let pd_outn = 1e99
-meas tran pd_outp max v(outp) from=$pd_window to=$pd_release
-meas tran pd_outn max v(outn) from=$pd_window to=$pd_release
-if pd_outp > 1e98 or pd_outn > 1e98
+* Both extremes of each output, so that a level below vss counts too.
+let pd_outp_max = 1e99
+let pd_outp_min = 1e99
+let pd_outn_max = 1e99
+let pd_outn_min = 1e99
+meas tran pd_outp_max max v(outp) from=$pd_window to=$pd_release
+meas tran pd_outp_min min v(outp) from=$pd_window to=$pd_release
+meas tran pd_outn_max max v(outn) from=$pd_window to=$pd_release
+meas tran pd_outn_min min v(outn) from=$pd_window to=$pd_release
+if pd_outp_max > 1e98 or pd_outp_min > 1e98 or pd_outn_max > 1e98 or pd_outn_min > 1e98
   echo "Error: the output measures with pd high failed"
   quit 1
 end
 let pd_idd_ua = -pd_mean*1e6
-let pd_output_v = max(abs(pd_outp), abs(pd_outn))
+let pd_output_v = max(max(abs(pd_outp_max), abs(pd_outp_min)), max(abs(pd_outn_max), abs(pd_outn_min)))
 echo "pd_idd_ua = $&pd_idd_ua"
 echo "pd_output_v = $&pd_output_v"
 

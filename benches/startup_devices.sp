@@ -30,14 +30,8 @@ iph inp sub dc 0
 * ----------------------------------------------------------------------
 * Running state
 * ----------------------------------------------------------------------
-
-set plot_before = $curplot
-op
-strcmp plot_same $curplot $plot_before
-if $plot_same = 0
-  echo "Error: the reference operating point did not run"
-  quit 1
-end
+* The operating point is the one that running.inc has just found with
+* the nodesets, so its device currents are the running ones.
 
 * sentinels
 let reference_cgm = -1e99

@@ -364,7 +364,7 @@ runs the following side by side.
 
 - The tcltest files tests/capacitance.test, tests/eye.test,
   tests/loop.test, tests/measure.test, tests/model.test,
-  tests/slope_table.test and tests/trim.test, 186 cases, with their
+  tests/slope_table.test and tests/trim.test, 184 cases, with their
   inputs in tests/cases. They run the decks' −3 dB include and the
   symmetry bench's capacitance measure in ngspice on known circuits, the
   Tian probe code of the loop bench around the known-answer circuit of
@@ -713,7 +713,8 @@ the fix made and the test or run that now covers each.
        cmrr_corners and model_own_bandwidth_typical. Every operating point
        needs gmin stepping, so the first Newton attempt is skipped, and the
        trim takes R0 and its final reading from its sweep. The model bench
-       trims once and runs its Icarus parts side by side.
+       runs one ngspice deck, the trim and then the blocks, and runs its
+       Icarus parts side by side.
      - ``.ci/run`` on a clean clone with an empty HOME took 1482 s at
        commit 2d6961e, before these changes, 1080 s at commit e74f321
        and 511 s at commit 3f20d34, which holds the code of e74f321,

@@ -4,7 +4,7 @@
 
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval eye {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -19,10 +19,11 @@ namespace eval eye {
     variable drawing      build/gds/bunta_core.gds
     variable drawing_note build/gds/bunta_core.commit
 
-    variable responsivity 0.3
-    variable extinction   [expr {10.0 ** 0.6}]
-    variable f3db_mhz     112.5
-    variable q_target     7.03
+    # the link of the sensitivity, as the model bench takes it
+    variable responsivity $model::responsivity
+    variable extinction   $model::extinction
+    variable f3db_mhz     [expr {$model::receiver_hz / 1.0e6}]
+    variable q_target     $model::q_target
 
     # Each level above the sensitivity has its own fixed seed. The search
     # runs share the seed of the sensitivity level, so that between them

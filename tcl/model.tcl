@@ -41,11 +41,6 @@ namespace eval model {
     variable eye_peaks_ua   {2 8}
 
     variable cells {bunta_core bunta_follower bunta_cmfb bunta_bias bunta_tail}
-
-    # ngspice runs of the blocks deck and the parts that each one runs
-    variable parts {
-        blocks {transfer clip records}
-    }
 }
 
 # ----------------------------------------------------------------------
@@ -960,22 +955,19 @@ proc model::ngspice {deck} {
 # Runs side by side
 # ----------------------------------------------------------------------
 # Each job is a pipe started in its folder, with its output kept for its
-# log. A job that exits non-zero or prints an error stops the bench, and
-# a job may add a check of its own, called with its output.
+# log. A job that exits non-zero or prints an error stops the bench.
 
 namespace eval model {
     variable job_status
     variable job_text
     variable job_log
-    variable job_check
     variable job_finished 0
 }
 
-proc model::start_job {name folder log check args} {
+proc model::start_job {name folder log args} {
     variable job_status
     variable job_text
     variable job_log
-    variable job_check
     set old [pwd]
     cd $folder
     try {
@@ -987,7 +979,6 @@ proc model::start_job {name folder log check args} {
     set job_status($name) running
     set job_text($name)   ""
     set job_log($name)    $log
-    set job_check($name)  $check
     fileevent $channel readable [list model::job_output $name $channel [lindex $args 0]]
 }
 
@@ -1019,7 +1010,6 @@ proc model::job_output {name channel program} {
 proc model::wait_jobs {{names ""}} {
     variable job_status
     variable job_text
-    variable job_check
     if {$names eq ""} {
         set names [array names job_status]
     }
@@ -1031,9 +1021,6 @@ proc model::wait_jobs {{names ""}} {
         if {$job_status($name) ne "done"} {
             error $job_status($name)
         }
-        if {$job_check($name) ne ""} {
-            {*}$job_check($name) $job_text($name)
-        }
         dict set outputs $name $job_text($name)
     }
     return $outputs
@@ -1043,55 +1030,22 @@ proc model::wait_jobs {{names ""}} {
 # Decks and Icarus
 # ----------------------------------------------------------------------
 
-# The trim deck runs the production trim once. Each run of blocks.inc
-# then applies the trimmed codes and names the parts that it runs.
-proc model::blocks_deck {folder header netlist part {codes ""}} {
+# The deck runs the production trim and then every analysis of
+# blocks.inc on the trimmed circuit, in one ngspice run.
+proc model::blocks_deck {folder header netlist} {
     variable root
-    variable parts
     set lines [list \
-        "* BUNTA blocks for the real-number model at $::env(SIGNOFF_CORNER), $part" \
+        "* BUNTA blocks for the real-number model at $::env(SIGNOFF_CORNER)" \
         ".include \"$header\"" \
         ".include \"$netlist\""]
-    foreach file {spice/bunta.spice benches/fixture.inc benches/prbs7.inc} {
+    foreach file {spice/bunta.spice benches/fixture.inc benches/prbs7.inc benches/slope_table.inc
+                  benches/trim.inc benches/model/blocks.inc} {
         lappend lines ".include \"[file join $root $file]\""
     }
-    if {$part eq "trim"} {
-        lappend lines \
-            "xbunta inp inn outp outn mag0 mag1 mag2 slope0 slope1 slope2 pd ibtest vdd 0 bunta" \
-            ".include \"[file join $root benches slope_table.inc]\"" \
-            ".include \"[file join $root benches trim.inc]\"" ".end"
-    } else {
-        lassign $codes magnitude slope
-        lappend lines \
-            ".control" \
-            "alterparam mag = $magnitude" \
-            "alterparam slope = $slope" \
-            "reset" \
-            {*}[lmap name [dict get $parts $part] {string cat "set part_$name = 1"}] \
-            ".endc" \
-            ".include \"[file join $root benches model blocks.inc]\"" ".end"
-    }
-    set path [file join $folder blocks_$part.sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    lappend lines ".end"
+    set path [file join $folder blocks.sp]
+    measure::write_file $path "[join $lines \n]\n"
     return $path
-}
-
-# The two halves of the clipping sweep share the point at zero, which is
-# kept from the lower half.
-proc model::join_clip {folder} {
-    set low  [read_table [file join $folder model_clip_low.txt] 2]
-    set high [read_table [file join $folder model_clip_high.txt] 2]
-    set step [expr {abs([lindex $low 1 0] - [lindex $low 0 0])}]
-    if {abs([lindex $low end 0]) > 1e-3 * $step || abs([lindex $high 0 0]) > 1e-3 * $step} {
-        error "the halves of the clipping sweep do not meet at zero"
-    }
-    set lines {}
-    foreach row [concat $low [lrange $high 1 end]] {
-        lappend lines [format " %.10e %.10e" {*}$row]
-    }
-    measure::write_file [file join $folder model_clip.txt] "[join $lines \n]\n"
 }
 
 proc model::compile {folder top} {
@@ -1142,15 +1096,11 @@ proc model::conditions {} {
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
-# The blocks deck runs once after the trim, and the model's Icarus runs
-# then go side by side. The deck's parts could run side by side too, but
-# each run would load the netlist and find the operating point again,
-# and CI, which runs the bench at every corner of both configurations,
-# is bound by processor time rather than by this bench.
+# The blocks deck runs once, with the trim ahead of its analyses, and
+# the model's Icarus runs then go side by side.
 
 proc model::bench {} {
     global env
-    variable parts
 
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -1159,30 +1109,25 @@ proc model::bench {} {
     }
     conditions
     set folder $env(SIGNOFF_DIR)
-    spiceinit $folder
+
+    # transistors
+    set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set text [ngspice $deck]
+    set codes [measure::text_figures $text {mag_code slope_code} "the blocks deck"]
+    puts "mag_code = [expr {int([dict get $codes mag_code])}]"
+    puts "slope_code = [expr {int([dict get $codes slope_code])}]"
 
     # A failed run leaves the others to finish, so that none writes into
     # the folder once the bench has stopped.
-    set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) trim]
-    set codes [measure::text_figures [ngspice $deck] {mag_code slope_code} "the trim deck"]
-    set codes [lmap code [dict values $codes] {expr {int($code)}}]
-    puts "mag_code = [lindex $codes 0]"
-    puts "slope_code = [lindex $codes 1]"
-
     try {
-        foreach part [dict keys $parts] {
-            set deck [blocks_deck $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $part $codes]
-            set log [file rootname $deck].log
-            start_job $part $folder $log [list model::ngspice_check $deck $log] ngspice -b $deck
-        }
-        bench_steps $folder
+        bench_steps $folder $text
     } on error {message options} {
         catch {wait_jobs}
         return -options $options $message
     }
 }
 
-proc model::bench_steps {folder} {
+proc model::bench_steps {folder blocks_text} {
     variable step_ps
     variable impulse_amps
     variable noise_steps
@@ -1193,9 +1138,7 @@ proc model::bench_steps {folder} {
     variable root
 
     # transistors
-    set outputs [wait_jobs blocks]
-    join_clip $folder
-    set whole [measure::text_figures [dict get $outputs blocks] \
+    set whole [measure::text_figures $blocks_text \
                    {circuit_zt_dbohm circuit_bw_mhz ocm_v} "the blocks deck"]
     set built [build $folder [dict get $whole ocm_v]]
     set params [dict get $built params]
@@ -1204,12 +1147,12 @@ proc model::bench_steps {folder} {
 
     # model, in Icarus
     set binary [compile $folder bunta_tb]
-    start_job bunta_tb $folder [file join $folder bunta_tb.log] "" vvp -n $binary
+    start_job bunta_tb $folder [file join $folder bunta_tb.log] vvp -n $binary
     set binary [compile $folder characterize_tb]
     set impulse_file [file join $folder impulse.txt]
-    start_job impulse $folder [file join $folder characterize_impulse.log] "" \
+    start_job impulse $folder [file join $folder characterize_impulse.log] \
         vvp -n $binary +mode=impulse +out=$impulse_file
-    start_job noise $folder [file join $folder characterize_noise.log] "" \
+    start_job noise $folder [file join $folder characterize_noise.log] \
         vvp -n $binary +mode=noise +steps=$noise_steps +seed=$noise_seed
 
     wait_jobs impulse
@@ -1223,7 +1166,7 @@ proc model::bench_steps {folder} {
     write_stimulus $pattern $stimulus
     set binary [compile $folder prbs_tb]
     foreach peak $eye_peaks_ua {
-        start_job prbs_${peak}ua $folder [file join $folder prbs_tb_${peak}ua.log] "" \
+        start_job prbs_${peak}ua $folder [file join $folder prbs_tb_${peak}ua.log] \
             vvp -n $binary +stimulus=$stimulus +peak=${peak}e-6 \
             +out=[file join $folder prbs_model_${peak}ua.txt]
     }

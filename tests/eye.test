@@ -9,7 +9,6 @@ set root    [file dirname [file dirname [file normalize [info script]]]]
 set cases   [file join $root tests cases]
 set scratch [file join $cases tmp eye_[pid]]
 source [file join $root tcl eye.tcl]
-source [file join $root tcl model.tcl]
 file mkdir $scratch
 
 proc relative_error {value expected} {

@@ -299,45 +299,6 @@ test model-4.8 {a garbled, zero or negative output level fails} -body {
         [catch {model::build $blocks -0.45}]
 } -result {1 {the output level is not a number: '0.4.5'} 1 {the output level of 0.0 V is not a level the model can hold} 1}
 
-# the case table cut at zero into the two halves that the deck writes
-proc clip_halves {name {shift 0.0}} {
-    global blocks scratch
-    set folder [file join $scratch $name]
-    file mkdir $folder
-    set low {}
-    set high {}
-    foreach row [model::read_table [file join $blocks model_clip.txt] 2] {
-        lassign $row current output
-        if {abs($current) < 1e-9} {
-            lappend low $row
-            lappend high [list [expr {$current + $shift}] $output]
-        } elseif {$current < 0.0} {
-            lappend low $row
-        } else {
-            lappend high $row
-        }
-    }
-    foreach half {low high} {
-        write_text [file join $folder model_clip_$half.txt] \
-            [join [lmap row [set $half] {format " %.10e %.10e" {*}$row}] \n]
-    }
-    return $folder
-}
-
-test model-4.9 {the halves of the clipping sweep join into the whole sweep} -body {
-    set folder [clip_halves clip_halves]
-    model::join_clip $folder
-    set joined [model::read_table [file join $folder model_clip.txt] 2]
-    set whole  [model::read_table [file join $blocks model_clip.txt] 2]
-    list [llength $joined] [llength $whole] \
-        [expr {$joined eq [lmap row $whole {lmap value $row {scan [format %.10e $value] %g}}]}] \
-        [expr {[model::clip_level $joined] == [model::clip_level $whole]}]
-} -result {81 81 1 1}
-
-test model-4.10 {halves that do not meet at zero fail} -body {
-    model::join_clip [clip_halves clip_apart 5e-6]
-} -returnCodes error -result {the halves of the clipping sweep do not meet at zero}
-
 # ----------------------------------------------------------------------
 # Model response
 # ----------------------------------------------------------------------
@@ -551,7 +512,7 @@ proc script_job {name text status} {
     file mkdir $folder
     set script [file join $folder $name.tcl]
     write_text $script "puts {$text}\nexit $status\n"
-    model::start_job $name $folder [file join $folder $name.log] "" [info nameofexecutable] $script
+    model::start_job $name $folder [file join $folder $name.log] [info nameofexecutable] $script
 }
 
 test model-7.3 {jobs side by side give their outputs, and a failed or erring one stops the wait} -body {

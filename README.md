@@ -130,7 +130,7 @@ make sim CORNER=ss VDD=1.62 TEMP=125
 make test
 ```
 
-`make model` runs the model bench through `signoff sim` at one process, supply and temperature, with the core extracted. The bench trims the circuit, simulates its blocks, fits the real-number model `model/bunta.sv` to them, runs the model and its self-checking testbench in Icarus Verilog, and compares it with the whole circuit. It trims once in an ngspice run of its own, simulates every block in one more run, and runs its Icarus parts side by side, each on one thread. The parameters are left in `build/model/CORNER/bunta_params.svh`, with the figures in `model_figures.txt` beside them, and both name the process corner, supply and temperature they were made at. A testbench compiles the model with `iverilog -g2012 -I build/model/CORNER model/section.sv model/bunta.sv ...` and instantiates it as `bunta #(`BUNTA_PARAMS) dut (...)`.
+`make model` runs the model bench through `signoff sim` at one process, supply and temperature, with the core extracted. The bench trims the circuit, simulates its blocks, fits the real-number model `model/bunta.sv` to them, runs the model and its self-checking testbench in Icarus Verilog, and compares it with the whole circuit. It trims the circuit and simulates every block in one ngspice run, and then runs its Icarus parts side by side, each on one thread. The parameters are left in `build/model/CORNER/bunta_params.svh`, with the figures in `model_figures.txt` beside them, and both name the process corner, supply and temperature they were made at. A testbench compiles the model with `iverilog -g2012 -I build/model/CORNER model/section.sv model/bunta.sv ...` and instantiates it as `bunta #(`BUNTA_PARAMS) dut (...)`.
 
 ```
 make model CORNER=ss VDD=1.62 TEMP=125

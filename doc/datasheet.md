@@ -234,7 +234,7 @@ The powerdown bench ramps the supply from 0 V over 1 µs with pd low, asserts pd
 |---|---|---|---|---|---|---|---|---|
 | Supply current with pd high (µA) | `pd_supply_current` | ≤ 50, ≤ 1 at tt | project | 0.0291 / 0.0294 | 0.0111 / 0.0114 | 0.582 / 0.578 | 0.00964 / 0.01 | 10.3 / 10.4 |
 | Wake-up after pd falls (µs) | `wake_up` | ≤ 10 | project | 1.69 / 1.66 | 2.36 / 2.36 | 2.59 / 2.58 | 1.62 / 1.63 | 1.85 / 1.83 |
-| Largest level of outp and outn with pd high (mV) | `pd_output_level` | ≤ 50 | project | 0.00269 / 0.00262 | 0.00071 / 0.000827 | 0.127 / 0.124 | 0.000592 / 0.000653 | 3.27 / 3.33 |
+| Largest distance of outp and outn from vss with pd high (mV) | `pd_output_level` | ≤ 50 | project | 0.00269 / 0.00262 | 0.00071 / 0.000827 | 0.127 / 0.124 | 0.000592 / 0.000653 | 3.27 / 3.33 |
 
 At the twelve crossings, on the schematic, the supply current with pd high is at most 9.77 µA (ff_highpoly_1v98_hot), the wake-up at most 2.55 µs (ff_highpoly_1v62_hot) and the output level at most 4.35 mV (ff_highpoly_1v98_hot). The current with pd high is the leakage of the off devices, so it rises steeply with temperature and at the fast corner. With the gate of the VSG/R start-up device tied to vss in a copy, nd stays at vdd after the release and the wake-up never settles at tt and the two cold corners, which the planted fault dead_vgs_startup shows. At the hot corners the cell restarts from leakage alone, 5.37 µs after the release at ss_hot and 1.83 µs at ff_hot, so those corners cannot show the device.
 
@@ -510,7 +510,7 @@ Nine faults are planted as patches that the sign-off command applies to a copy o
 
 Without its start-up device the constant-gm cell still starts at ff_hot, in 2.71 µs, and the VSG/R cell restarts from leakage at ss_hot and ff_hot after a release, so those corners alone do not catch the two start-up faults. The faulty cores of unmirrored_inn and inn_dummies_on_strap passed DRC and LVS when signoff/bunta_core.toml was run on patched copies outside CI, at commit c027599, so only extraction sees them.
 
-The Tcl measurement, trim, model and eye code has 186 tcltest cases in seven files in `tests/`, with its inputs in `tests/cases/`. The cases include the in-deck trim on stand-in dies at both ends of its refusal window and with readings that fall with the code, the eye testbench with its noise off and with one known noise density, the decks' −3 dB include run in ngspice on known single-pole, two-pole, notched and peaked responses, the capacitance measure of the symmetry bench on known capacitors, code picks with unequal inputs in both orders, the eye comparison of the model, an operating point that falls back to a transient one, and missing or garbled ngspice results, which must fail.
+The Tcl measurement, trim, model and eye code has 184 tcltest cases in seven files in `tests/`, with its inputs in `tests/cases/`. The cases include the in-deck trim on stand-in dies at both ends of its refusal window and with readings that fall with the code, the eye testbench with its noise off and with one known noise density, the decks' −3 dB include run in ngspice on known single-pole, two-pole, notched and peaked responses, the capacitance measure of the symmetry bench on known capacitors, code picks with unequal inputs in both orders, the eye comparison of the model, an operating point that falls back to a transient one, and missing or garbled ngspice results, which must fail.
 
 The model has a self-checking testbench, `model/bunta_tb.sv`, which the model bench runs at every corner on that corner's parameters. A step of photocurrent must give the model's transimpedance within 1 %, light on inp must raise outp, and any output that is not finite fails. `make model-test` runs it, and the reference receiver's own testbench, on a hand-written parameter set, and a model compiled with no parameters must stop with `$fatal`.
 

@@ -355,6 +355,18 @@ After these changes `.ci/run` on a clean clone of commit e74f321 took 1080 s wit
 
 The eye record now searches each of its three corners for the level at which the measured Q reaches 7.03, which adds runs of 10⁵ bits, and runs the model bench at all seventeen corners to find the crossing of the worst sensitivity. At 160 steps to the bit the record would have taken about 30 minutes, so the eye testbench steps at 40 to the bit (166.7 ps, against a reference receiver whose −3 dB point lies at 112.5 MHz). On 2×10⁴ bits of seed 1 at tt at the sensitivity level, the measured Q was 6.777 at 40 steps and 6.792 at 160 steps, 0.2 % apart. `make eye EYE_JOBS=4` at commit 7a4bd28 took 15 minutes on the 8-core machine.
 
+### 2.60 Read-through of the fourth round's changes
+
+The changes since commit 07412e3 were read again before landing: the netlist of bunta_bias whole and the changed devices of bunta, bunta_cmfb and bunta_tail, the benches powerdown, supply, startup, startup_devices and headroom with benches/running.inc, benches/settle.inc and benches/trim.inc against the rows that they feed, the model bench (tcl/model.tcl and benches/model/blocks.inc), tcl/eye.tcl with tests/eye.test, the planted faults and the signoff configurations. One transient of the powerdown bench at tt was plotted from a copy of its run folder's deck with the waveforms written out. Its first 12 µs are the power-up of the supply bench. The replica sweep of the headroom bench at ff_cold was read from its log. Five things were mended.
+
+- The pd_output_level figure took the largest of the two outputs' maxima, so an output pulled below vss would have passed. It now takes the largest distance of either output from vss, from its maximum and its minimum. At tt the figure is the same, 2.687 µV, because the minimum is 2.49 µV above vss.
+- Once the model bench ran its blocks deck only once, it still ran the trim in a deck of its own, ran its clipping sweep in two halves and joined them in Tcl, and gated each analysis by part flags, all left from the side-by-side runs. blocks.inc also still said that it ran more than once. The bench is back to one deck, the trim and then every block analysis, with one clipping sweep from −400 to 400 µA. The two tcltest cases of the join went with it. At tt with the core extracted every figure of model_figures.txt is the same to six digits, and the bench took 84.6 s of processor time, alone on the machine (`signoff sim signoff/bunta.toml model --corner tt`).
+- tcl/eye.tcl held its own copies of the target Q, the extinction ratio, the responsivity and the reference receiver's corner, which the model bench's sensitivity also uses. It now takes them from tcl/model.tcl, so the eye record and the sensitivity row cannot drift apart.
+- startup_devices found the running operating point a second time after benches/running.inc had found it. It now reads the device currents from that operating point, with the same figures at tt.
+- `signoff sim` refused to judge pd_supply_current at tt alone, because 0.029 µA against 50 µA looked like a figure printed without its prefix. The figure is leakage printed in µA, and the powerdown bench now lists it in as_printed.
+
+Not mended: tcl/eye.tcl and tcl/model.tcl each keep a runner for jobs side by side, with its own tests. The eye record queues up to EYE_JOBS runs with callbacks, while the model bench waits on named runs, and a shared runner is left for later work.
+
 ## 3 Slope table
 
 `make slope-table` was run outside CI on the drawable bias cells, and its table is committed in 27e275a. It runs the tempco bench at tt, ss_cold and ff_cold, and picks for each die the code whose 50 C bandwidth slope lies nearest zero. The table holds code 4 for all three readings (R0 = 72.49, 88.44 and 114.97 µA). It was run again at commit 4312327, after the feedback segments and followers changed, and wrote the same table.
